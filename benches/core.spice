@@ -9,7 +9,7 @@
 .include ../spice/sha.spice
 
 .subckt core vin vcm vcm_return vrefp vrefn ibias hold
-+ phi1 phi1_n phi1e phic phi2 sel0 sel1 sel2 sel3 vdd vss
++ phi1 phi1_n phi1e phic phi2 phir sel0 sel1 sel2 sel3 vdd vss
 
 XARRAY  vin vcm_return inp0 inp1 inp2 inp3 inn0 inn1 inn2 inn3
 +       out0 out1 out2 out3 top0 top1 top2 top3 bottom0 bottom1 bottom2 bottom3 vss array
@@ -25,7 +25,7 @@ XCH2 inp2 inn2 out2 top2 bottom2 vcm_return sum hold high low
 XCH3 inp3 inn3 out3 top3 bottom3 vcm_return sum hold high low
 +    phi1 phi1_n phi1e phic phi2 sel3 flag3 flag7 bias3 vdd vss channel
 
-XSHA sum hold vcm phi1 bias_sha vdd vss sha
+XSHA sum hold vcm phir bias_sha vdd vss sha
 
 XCWF0 flag0 vss cparasitic c=5f    $ lvl_down inputs
 XCWF1 flag1 vss cparasitic c=5f

@@ -37,7 +37,7 @@ Vphic   phic   0 {vdd}
 Vphi2   phi2   0 0
 Vsel    sel    0 0
 
-XCORE   vin vcm vcm_return vrefp vrefn ibias hold phi1 phi1_n phi1e phic phi2 sel sel sel sel vdd 0 core
+XCORE   vin vcm vcm_return vrefp vrefn ibias hold phi1 phi1_n phi1e phic phi2 phi1 sel sel sel sel vdd 0 core
 XCHOLD  hold 0 cap_cmim w=25.8u l=25.8u
 
 * ============================================================================

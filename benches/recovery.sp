@@ -63,10 +63,10 @@ Rphi1   phi1_source  phi1   50
 Rphi1n  phi1n_source phi1_n 50
 Rphic   phic_source  phic   50
 
-XA vin_a vcm vcm_return vrefp vrefn ibias_a hold_a phi1 phi1_n phi1e phic 0 0 0 0 0 vdd 0 core
-XB vin_b vcm vcm_return vrefp vrefn ibias_b hold_b phi1 phi1_n phi1e phic 0 0 0 0 0 vdd 0 core
-XC vin_c vcm vcm_return vrefp vrefn ibias_c hold_c phi1 phi1_n phi1e phic 0 0 0 0 0 vdd 0 core
-XD vin_d vcm vcm_return vrefp vrefn ibias_d hold_d phi1 phi1_n phi1e phic 0 0 0 0 0 vdd 0 core
+XA vin_a vcm vcm_return vrefp vrefn ibias_a hold_a phi1 phi1_n phi1e phic 0 vdd 0 0 0 0 vdd 0 core
+XB vin_b vcm vcm_return vrefp vrefn ibias_b hold_b phi1 phi1_n phi1e phic 0 vdd 0 0 0 0 vdd 0 core
+XC vin_c vcm vcm_return vrefp vrefn ibias_c hold_c phi1 phi1_n phi1e phic 0 vdd 0 0 0 0 vdd 0 core
+XD vin_d vcm vcm_return vrefp vrefn ibias_d hold_d phi1 phi1_n phi1e phic 0 vdd 0 0 0 0 vdd 0 core
 
 * ============================================================================
 * Run

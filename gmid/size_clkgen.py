@@ -63,9 +63,10 @@ DRIVERS = [
     ("clkgen phi1_n",         80e-15,  0.5e-9, 0.2e-9, 1,       1),
     ("clkgen phi2",           30e-15,  0.3e-9, 0.3e-9, 1,       1),
     ("clkgen phi2_n",         5e-15,   0.3e-9, 0.3e-9, 2,       1),
+    ("clkgen phir fall",      15e-15,  0.2e-9, 0.2e-9, 1,       1),   # S/H reset opens
     ("clkgen clk_sel",        15e-15,  0.5e-9, 0.3e-9, 1,       1),
-    ("swdrv on",              25e-15,  0.3e-9, 0.3e-9, 1,       1),
-    ("swdrv on_n",            25e-15,  0.3e-9, 0.3e-9, 2,       1),
+    ("swdrv on fall",         10e-15,  0.3e-9, 0.3e-9, 1,       1),   # flip switches off
+    ("swdrv on_n rise",       20e-15,  0.3e-9, 0.3e-9, 2,       1),
     ("lvl_up out and out_n",  20e-15,  0.3e-9, 0.3e-9, 1,       1),
 ]
 
@@ -127,6 +128,26 @@ for name, delay, ohms in RAMPS:
     cmim = total - GATE - WIRE - poly_cap / 2
     edge = math.sqrt(cmim / CMIM)
     print(f"{name:8s} {delay * 1e9:8.1f} {ohms / 1e3:7.0f} {length:6.0f} {total * 1e15:6.0f} {cmim * 1e15:8.0f} {edge:8.1f}")
+
+# ============================================================================
+# Slow edges
+# ============================================================================
+# The flip switches turn on, and the S/H reset closes, through long-channel
+# devices of minimum width. Each edge is the time to move its load by VDD/2
+# at the typical current of a fully-on device.
+
+SLOW_EDGES = [
+    # name                    device  W um  L um  load
+    ("swdrv on_n fall",       "n",    0.5,  10.0, 20e-15),
+    ("swdrv on rise",         "p",    0.5,  10.0, 10e-15),
+    ("clkgen phir rise",      "p",    0.5,  6.0,  15e-15),
+]
+
+print("\n== slow edges (typ)")
+for name, kind, width, length, load in SLOW_EDGES:
+    table = nmos if kind == "n" else pmos
+    current = per_um(table, VDD, VDD / 2, length) * width
+    print(f"{name:24s} W = {width} um  L = {length} um  {current * 1e6:5.1f} uA  {load * VDD / 2 / current * 1e9:5.1f} ns")
 
 # ============================================================================
 # Level shifters

@@ -24,8 +24,8 @@ I_TAIL_N        = 80e-6      # A at typ, strong tail of cmp_hi
 I_TAIL_P        = 100e-6     # A at typ, strong tail of cmp_lo, for the same slow-corner speed
 L_TAIL_N        = 3.0        # um
 L_TAIL_P        = 1.5        # um
-I_WEAK          = 3e-6       # A, weak tail
-L_WEAK          = 8.0        # um
+I_KEEP          = 3e-6       # A, keep-alive current in reset
+L_KEEP          = 8.0        # um
 VDS_TAIL        = 1.3        # V across the clocked tail while integrating
 TAU_REGEN       = 100e-12    # s, regeneration time constant at typ
 C_WIRE          = 3e-15      # F per latch node
@@ -66,17 +66,12 @@ for name, avt, target, device, current in (("cmp_hi", AVT_N, OFFSET_PAIR_N, nmos
 print("tails")
 strong_n = I_TAIL_N / float(nmos.look_up("ID_W", VGS=VDD, L=L_TAIL_N, VDS=VDS_TAIL))
 strong_p = I_TAIL_P / float(pmos.look_up("ID_W", VGS=VDD, L=L_TAIL_P, VDS=VDS_TAIL))
-weak_n = I_WEAK / float(nmos.look_up("ID_W", VGS=VDD, L=L_WEAK, VDS=VDS_TAIL))
-weak_p = I_WEAK / float(pmos.look_up("ID_W", VGS=VDD, L=L_WEAK, VDS=VDS_TAIL))
+keep_n = I_KEEP / float(nmos.look_up("ID_W", VGS=VDD, L=L_KEEP, VDS=VDS_TAIL))
+keep_p = I_KEEP / float(pmos.look_up("ID_W", VGS=VDD, L=L_KEEP, VDS=VDS_TAIL))
 print(f"  cmp_hi  XMT W = {rounded(strong_n, 0.1):.1f} u, L = {L_TAIL_N:g} u   "
-      f"XMW W = {max(0.15, weak_n):.2f} u, L = {L_WEAK:g} u")
+      f"XMK W = {max(0.15, keep_n):.2f} u, L = {L_KEEP:g} u")
 print(f"  cmp_lo  XMT W = {rounded(strong_p, 0.5):.1f} u, L = {L_TAIL_P:g} u   "
-      f"XMW W = {rounded(weak_p, 0.1):.1f} u, L = {L_WEAK:g} u")
-
-# The series switch of the self-timed tail takes a twentieth of the tail's drop.
-for name, device, l_switch, step, current in (("cmp_hi", nmos, 0.45, 1.0, I_TAIL_N), ("cmp_lo", pmos, 0.4, 2.0, I_TAIL_P)):
-    width = current / float(device.look_up("ID_W", VGS=VDD - 1.0, L=l_switch, VDS=VDS_TAIL / 20))
-    print(f"  {name:8s}XMG W = {rounded(width, step):g} u, L = {l_switch:g} u")
+      f"XMK W = {rounded(keep_p, 0.1):.1f} u, L = {L_KEEP:g} u")
 
 # ============================================================================
 # Latches

@@ -2,7 +2,7 @@
 * clkgen.spice -- track, sample, register and hold phases from clk
 * ----------------------------------------------------------------------------
 
-.subckt clkgen clk phi1 phi1_n phi1e phic clk_sel phi2 vdd vss
+.subckt clkgen clk phi1 phi1_n phi1e phic clk_sel phi2 phir vdd vss
 
 * Each delay is an rppd resistor that discharges a cap_cmim ramp node
 * through a 1 um NMOS, read by a minimum inverter. Only the rising edge of
@@ -40,10 +40,11 @@ XMPT2 track_on   track_ramp vdd vdd sg13_hv_pmos w=1u   l=0.4u
 * ============================================================================
 * A falling clk reaches phi1e through two gates, so the sampling instant
 * follows the pin closely. phic is driven from phi1e itself and cannot rise
-* before the bottom plates have opened. clk_sel ends it, once the SR latches
-* hold the flags, so no StrongARM sits in evaluation for a microsecond with
-* floating inner nodes. The top-plate delay starts from its own inverter, so
-* the end of phic cannot close the top plates again.
+* before the bottom plates have opened. The rising clk edge ends it, so each
+* decided comparator holds its flag through the register edge and resets
+* apart from the flip at phi2. Both events in one time step stopped the
+* solver at reltol 1e-3. The top-plate delay starts from its own inverter,
+* so the end of phic cannot close the top plates again.
 
 XMNE1 phi1e_n    clk        phi1e_tail vss sg13_hv_nmos w=0.5u l=0.45u  $ stack of two, relaxed edge
 XMNE2 phi1e_tail track_on   vss        vss sg13_hv_nmos w=0.5u l=0.45u
@@ -52,9 +53,9 @@ XMPE2 phi1e_n    track_on   vdd        vdd sg13_hv_pmos w=2u   l=0.4u
 XMNE3 phi1e      phi1e_n    vss        vss sg13_hv_nmos w=2u   l=0.45u  $ sampling edge, 40 fF in 0.1 ns
 XMPE3 phi1e      phi1e_n    vdd        vdd sg13_hv_pmos w=1u   l=0.4u
 XMNC1 phic       phi1e      vss        vss sg13_hv_nmos w=1u   l=0.45u
-XMNC2 phic       clk_sel    vss        vss sg13_hv_nmos w=1u   l=0.45u  $ resets the comparators once flags are registered
+XMNC2 phic       clk        vss        vss sg13_hv_nmos w=1u   l=0.45u  $ resets the comparators at the converter's sample
 XMPC1 phic       phi1e      phic_top   vdd sg13_hv_pmos w=12u  l=0.4u   $ firing edge, 80 fF in 0.2 ns through two in series
-XMPC2 phic_top   clk_sel    vdd        vdd sg13_hv_pmos w=12u  l=0.4u
+XMPC2 phic_top   clk        vdd        vdd sg13_hv_pmos w=12u  l=0.4u
 XMNF1 sampled    phi1e      vss        vss sg13_hv_nmos w=0.5u l=0.45u
 XMPF1 sampled    phi1e      vdd        vdd sg13_hv_pmos w=0.5u l=0.4u   $ 10 fF of ramp switches
 
@@ -108,6 +109,18 @@ XMPH3 phi2_n     hold_on    vdd       vdd sg13_hv_pmos w=0.5u l=0.4u
 XMPH4 phi2_n     late_n     vdd       vdd sg13_hv_pmos w=0.5u l=0.4u
 XMNH5 phi2       phi2_n     vss       vss sg13_hv_nmos w=0.5u l=0.45u  $ four switch drivers, 30 fF
 XMPH5 phi2       phi2_n     vdd       vdd sg13_hv_pmos w=1.5u l=0.4u
+
+* ============================================================================
+* S/H reset, the complement of phi2
+* ============================================================================
+* The S/H stays in closed loop, reset to vcm, except while a capacitor is
+* flipped. phir falls 0.2 ns after phi2 rises, long before the slow
+* turn-on of the flip switches, and rises over several nanoseconds after
+* phi2 falls, once the flip switches are off, so the reset never shorts a
+* flipped capacitor.
+
+XMNR  phir       phi2       vss       vss sg13_hv_nmos w=1u   l=0.45u  $ reset opens fast, 15 fF in 0.2 ns
+XMPR  phir       phi2       vdd       vdd sg13_hv_pmos w=0.5u l=6u     $ reset closes about 4 ns after phi2 falls
 
 * ============================================================================
 * Wire loads

@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* cmp_hi.spice -- NMOS-input StrongARM comparator with SR latch
+* cmp_hi.spice -- NMOS-input StrongARM comparator
 * ----------------------------------------------------------------------------
 
 .subckt cmp_hi inp inn clk out vdd vss
@@ -16,20 +16,21 @@ XRF  inn        threshold vss rppd     w=0.5u  l=96u    $ 50 kOhm: tau 65 ns, se
 XCF  threshold  vss           cap_cmim w=29.4u l=29.4u  $ 1.3 pF: nulls the self-kick offset against 1 kOhm, 1 pF
 
 * ============================================================================
-* Self-timed tail
+* Tail
 * ============================================================================
-* The strong path opens as soon as either latch side is decided, so the tail
-* node does not collapse onto the pair while a neighbour on the same tap or
-* signal is still deciding. The weak path finishes the collapse over tens of
-* ns and keeps a slow decision going.
+* The keep-alive device holds the tail at the pair's conduction point in
+* reset, so every node has a DC path in both phases and the pair starts to
+* integrate as soon as the clocked device opens.
 
-XMG  tail      go        foot      vss sg13_hv_nmos w=2u    l=0.45u ng=1   $ series switch, well below the clocked device's resistance
-XMT  foot      clk       vss       vss sg13_hv_nmos w=0.8u  l=3u    ng=1   $ about 80 uA at typ: pair near gm/ID 10 while integrating
-XMW  tail      clk       vss       vss sg13_hv_nmos w=0.15u l=8u    ng=1   $ a few uA, finishes the decision after go falls
+XMT  tail      clk       vss       vss sg13_hv_nmos w=0.8u  l=3u    ng=1   $ about 80 uA at typ: pair near gm/ID 10 while integrating
+XMK  tail      vdd       vss       vss sg13_hv_nmos w=0.15u l=8u    ng=1   $ keep-alive, 3 uA from the reset devices
 
 * ============================================================================
 * StrongARM core
 * ============================================================================
+* The comparator stays in evaluation until phi2, past the register clock,
+* so the decided latch holds the flag with no SR latch behind it. Decided,
+* every node sits at a rail through a conducting device.
 
 XM1  drain_p   inp       tail      vss sg13_hv_nmos w=24u   l=1u    ng=4   $ 24 um2: 2.0 mV pair offset at 1 sigma
 XM2  drain_n   threshold tail      vss sg13_hv_nmos w=24u   l=1u    ng=4
@@ -43,37 +44,15 @@ XM9  drain_p   clk       vdd       vdd sg13_hv_pmos w=0.5u  l=0.4u  ng=1   $ cle
 XM10 drain_n   clk       vdd       vdd sg13_hv_pmos w=0.5u  l=0.4u  ng=1
 
 * ============================================================================
-* Buffers and decision detect
+* Output
 * ============================================================================
-* The inverters keep the SR latch's state-dependent gate load off the
-* StrongARM nodes, which would otherwise favour the last decision.
+* Both latch nodes carry an equal inverter, so the decided state does not
+* load one side more than the other. out is low in reset.
 
-XMIA set       latch_p   vdd       vdd sg13_hv_pmos w=1u    l=0.4u  ng=1   $ small loads on the latch nodes
-XMIB set       latch_p   vss       vss sg13_hv_nmos w=0.5u  l=0.45u ng=1
-XMJA reset     latch_n   vdd       vdd sg13_hv_pmos w=1u    l=0.4u  ng=1
-XMJB reset     latch_n   vss       vss sg13_hv_nmos w=0.5u  l=0.45u ng=1
-XMK1 series_go set       vdd       vdd sg13_hv_pmos w=1u    l=0.4u  ng=1   $ NOR: go falls about 0.2 ns after a decision
-XMK2 go        reset     series_go vdd sg13_hv_pmos w=1u    l=0.4u  ng=1
-XMK3 go        set       vss       vss sg13_hv_nmos w=0.5u  l=0.45u ng=1
-XMK4 go        reset     vss       vss sg13_hv_nmos w=0.5u  l=0.45u ng=1
-
-* ============================================================================
-* SR latch and output
-* ============================================================================
-* The qb pull-up and the q pull-down are wider than their partners. The
-* operating point then settles the latch instead of leaving it metastable,
-* which otherwise stops the transient with a time step too small.
-
-XMA1 series_q  reset     vdd       vdd sg13_hv_pmos w=2u    l=0.4u  ng=1   $ NOR latch, stacked pull-ups twice the pull-downs
-XMA2 q         qb        series_q  vdd sg13_hv_pmos w=2u    l=0.4u  ng=1
-XMA3 q         reset     vss       vss sg13_hv_nmos w=0.5u  l=0.45u ng=1
-XMA4 q         qb        vss       vss sg13_hv_nmos w=1.5u  l=0.45u ng=1
-XMB1 series_qb set       vdd       vdd sg13_hv_pmos w=2u    l=0.4u  ng=1
-XMB2 qb        q         series_qb vdd sg13_hv_pmos w=6u    l=0.4u  ng=1
-XMB3 qb        set       vss       vss sg13_hv_nmos w=0.5u  l=0.45u ng=1
-XMB4 qb        q         vss       vss sg13_hv_nmos w=0.5u  l=0.45u ng=1
-XMO1 out       qb        vdd       vdd sg13_hv_pmos w=2u    l=0.4u  ng=1   $ drives the level shifter input
-XMO2 out       qb        vss       vss sg13_hv_nmos w=1u    l=0.45u ng=1
+XMOA out       latch_p   vdd       vdd sg13_hv_pmos w=1u    l=0.4u  ng=1   $ drives the level shifter input, 15 fF
+XMOB out       latch_p   vss       vss sg13_hv_nmos w=0.5u  l=0.45u ng=1
+XMDA spare     latch_n   vdd       vdd sg13_hv_pmos w=1u    l=0.4u  ng=1   $ equal load on latch_n
+XMDB spare     latch_n   vss       vss sg13_hv_nmos w=0.5u  l=0.45u ng=1
 
 * ============================================================================
 * Wire loads
@@ -84,5 +63,6 @@ XCW2 drain_n vss cparasitic c=3f
 XCW3 latch_p vss cparasitic c=3f
 XCW4 latch_n vss cparasitic c=3f
 XCW5 tail    vss cparasitic c=3f
+XCW6 spare   vss cparasitic c=2f
 
 .ends cmp_hi

@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* cmp_lo.spice -- PMOS-input StrongARM comparator with SR latch
+* cmp_lo.spice -- PMOS-input StrongARM comparator
 * ----------------------------------------------------------------------------
 
 .subckt cmp_lo inp inn clk out vdd vss
@@ -22,19 +22,21 @@ XMCA clk_bar     clk       vdd         vdd sg13_hv_pmos w=2u   l=0.4u  ng=1   $ 
 XMCB clk_bar     clk       vss         vss sg13_hv_nmos w=1u   l=0.45u ng=1
 
 * ============================================================================
-* Self-timed tail
+* Tail
 * ============================================================================
-* The strong path opens as soon as either latch side is decided, so the tail
-* node does not collapse onto the pair while the comparator on the same
-* signal or a neighbour on the same tap is still deciding.
+* The keep-alive device holds the tail at the pair's conduction point in
+* reset, so every node has a DC path in both phases and the pair starts to
+* integrate as soon as the clocked device opens.
 
-XMG  tail        stop      foot        vdd sg13_hv_pmos w=10u  l=0.4u  ng=1   $ series switch, well below the clocked device's resistance
-XMT  foot        clk_bar   vdd         vdd sg13_hv_pmos w=2u   l=1.5u  ng=1   $ about 100 uA at typ for the slow-corner decision time
-XMW  tail        clk_bar   vdd         vdd sg13_hv_pmos w=0.3u l=8u    ng=1   $ about 3 uA, finishes the decision after stop rises
+XMT  tail        clk_bar   vdd         vdd sg13_hv_pmos w=2u   l=1.5u  ng=1   $ about 100 uA at typ for the slow-corner decision time
+XMK  tail        vss       vdd         vdd sg13_hv_pmos w=0.3u l=8u    ng=1   $ keep-alive, 3 uA into the reset devices
 
 * ============================================================================
 * StrongARM core
 * ============================================================================
+* The comparator stays in evaluation until phi2, past the register clock,
+* so the decided latch holds the flag with no SR latch behind it. Decided,
+* every node sits at a rail through a conducting device.
 
 XM1  drain_p     threshold tail        vdd sg13_hv_pmos w=16u  l=1u    ng=4   $ 16 um2: 1.6 mV pair offset at 1 sigma
 XM2  drain_n     inn       tail        vdd sg13_hv_pmos w=16u  l=1u    ng=4
@@ -48,36 +50,17 @@ XM9  drain_p     clk_bar   vss         vss sg13_hv_nmos w=0.3u l=0.45u ng=1   $ 
 XM10 drain_n     clk_bar   vss         vss sg13_hv_nmos w=0.3u l=0.45u ng=1
 
 * ============================================================================
-* Buffers and decision detect
+* Output
 * ============================================================================
-* latch_n rises when inp is above inn.
+* latch_n rises when inp is above inn. Both latch nodes carry an equal
+* inverter, and a second inverter makes out low in reset.
 
-XMIA set_bar     latch_n   vdd         vdd sg13_hv_pmos w=1u   l=0.4u  ng=1   $ small loads on the latch nodes
+XMIA set_bar     latch_n   vdd         vdd sg13_hv_pmos w=1u   l=0.4u  ng=1   $ equal loads on the latch nodes
 XMIB set_bar     latch_n   vss         vss sg13_hv_nmos w=0.5u l=0.45u ng=1
-XMJA reset_bar   latch_p   vdd         vdd sg13_hv_pmos w=1u   l=0.4u  ng=1
-XMJB reset_bar   latch_p   vss         vss sg13_hv_nmos w=0.5u l=0.45u ng=1
-XMK1 stop        set_bar   vdd         vdd sg13_hv_pmos w=1u   l=0.4u  ng=1   $ NAND: stop rises about 0.2 ns after a decision
-XMK2 stop        reset_bar vdd         vdd sg13_hv_pmos w=1u   l=0.4u  ng=1
-XMK3 stop        set_bar   series_stop vss sg13_hv_nmos w=0.5u l=0.45u ng=1
-XMK4 series_stop reset_bar vss         vss sg13_hv_nmos w=0.5u l=0.45u ng=1
-
-* ============================================================================
-* SR latch and output
-* ============================================================================
-* The q pull-up and the qb pull-down are wider than their partners. The
-* operating point then settles the latch instead of leaving it metastable,
-* which otherwise stops the transient with a time step too small.
-
-XMA1 q           set_bar   vdd         vdd sg13_hv_pmos w=1u   l=0.4u  ng=1   $ NAND latch
-XMA2 q           qb        vdd         vdd sg13_hv_pmos w=3u   l=0.4u  ng=1
-XMA3 q           set_bar   series_q    vss sg13_hv_nmos w=1u   l=0.45u ng=1
-XMA4 series_q    qb        vss         vss sg13_hv_nmos w=1u   l=0.45u ng=1
-XMB1 qb          reset_bar vdd         vdd sg13_hv_pmos w=1u   l=0.4u  ng=1
-XMB2 qb          q         vdd         vdd sg13_hv_pmos w=1u   l=0.4u  ng=1
-XMB3 qb          reset_bar series_qb   vss sg13_hv_nmos w=1u   l=0.45u ng=1
-XMB4 series_qb   q         vss         vss sg13_hv_nmos w=3u   l=0.45u ng=1
-XMO1 out         qb        vdd         vdd sg13_hv_pmos w=2u   l=0.4u  ng=1   $ drives the level shifter input
-XMO2 out         qb        vss         vss sg13_hv_nmos w=1u   l=0.45u ng=1
+XMJA spare       latch_p   vdd         vdd sg13_hv_pmos w=1u   l=0.4u  ng=1
+XMJB spare       latch_p   vss         vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMOA out         set_bar   vdd         vdd sg13_hv_pmos w=1u   l=0.4u  ng=1   $ drives the level shifter input, 15 fF
+XMOB out         set_bar   vss         vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * ============================================================================
 * Wire loads
@@ -88,5 +71,6 @@ XCW2 drain_n vss cparasitic c=3f
 XCW3 latch_p vss cparasitic c=3f
 XCW4 latch_n vss cparasitic c=3f
 XCW5 tail    vss cparasitic c=3f
+XCW6 spare   vss cparasitic c=2f
 
 .ends cmp_lo

@@ -24,7 +24,7 @@ XBIAS   ibias bias0 bias1 bias2 bias3 bias_sha vdd vss bias
 * ============================================================================
 
 XCLKUP  clk     clk_hv     clk_hv_n vddd vdd vss lvl_up
-XCLKGEN clk_hv  phi1 phi1_n phi1e phic clk_sel phi2 vdd vss clkgen
+XCLKGEN clk_hv  phi1 phi1_n phi1e phic clk_sel phi2 phir vdd vss clkgen
 XSELCK  clk_sel clk_sel_lv vddd vss lvl_down
 
 * ============================================================================
@@ -40,7 +40,7 @@ XCH2 inp2 inn2 out2 top2 bottom2 vcm_return sum hold high low
 XCH3 inp3 inn3 out3 top3 bottom3 vcm_return sum hold high low
 +    phi1 phi1_n phi1e phic phi2 sel3 flag3 flag7 bias3 vdd vss channel
 
-XSHA sum hold vcm phi1 bias_sha vdd vss sha
+XSHA sum hold vcm phir bias_sha vdd vss sha
 
 * ============================================================================
 * Exponent controller and its level shifters
@@ -71,6 +71,7 @@ XCWE    phi1e vss cparasitic c=20f    $ one net to all four bottom-plate switche
 XCWC    phic  vss cparasitic c=25f    $ eight comparator clocks
 XCWT1   phi1  vss cparasitic c=20f
 XCWT2   phi1_n vss cparasitic c=20f
+XCWR    phir   vss cparasitic c=10f    $ S/H reset switch
 XCWH    high  vss cparasitic c=10f
 XCWL    low   vss cparasitic c=10f
 

@@ -3,10 +3,10 @@
 * ----------------------------------------------------------------------------
 * Parent cell: it only wires leaves and is included by the decks.
 
-.subckt sha sum hold vcm phi1 bias vdd vss
+.subckt sha sum hold vcm reset bias vdd vss
 
 XAMP    vcm    sum    hold   bias   vdd    vss    opamp_sha
-XRESET  hold   sum    phi1   vss                  nswitch
+XRESET  hold   sum    reset  vss                  nswitch
 
 XCWS    sum    vss    cparasitic c=12f            $ summing node to four flip switches
 XCWH    hold   vss    cparasitic c=10f            $ output to four flip switches and the pin
