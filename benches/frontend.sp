@@ -53,6 +53,9 @@ Vclk clk_source 0 pwl(0 {vddd}
 + 39000n {vddd} 39000.2n 0 40000n 0 40000.2n {vddd}
 + 41000n {vddd} 41000.2n 0 42000n 0 42000.2n {vddd})
 
+* Reset is released at 300 ns, once the supplies are up.
+Vrst rst_source 0 pwl(0 0 300n 0 300.2n {vddd})
+
 * ============================================================================
 * Run
 * ============================================================================
@@ -60,9 +63,14 @@ Vclk clk_source 0 pwl(0 {vddd}
 .control
 save v(vin_source) v(hold) v(exp0) v(exp1) v(ovr) v(xdut.phi1e)
 + v(xdut.out0) v(xdut.out1) v(xdut.out2) v(xdut.out3)
++ v(xdut.top0) v(xdut.top1) v(xdut.top2) v(xdut.top3)
++ v(xdut.bottom0) v(xdut.bottom1) v(xdut.bottom2) v(xdut.bottom3)
 tran 20n 42u uic
+rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata frontend.txt v(vin_source) v(hold) v(exp0) v(exp1) v(ovr) v(xdut.phi1e)
 + v(xdut.out0) v(xdut.out1) v(xdut.out2) v(xdut.out3)
++ v(xdut.top0) v(xdut.top1) v(xdut.top2) v(xdut.top3)
++ v(xdut.bottom0) v(xdut.bottom1) v(xdut.bottom2) v(xdut.bottom3)
 .endc

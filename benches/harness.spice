@@ -1,11 +1,11 @@
 * ----------------------------------------------------------------------------
 * harness.spice -- supplies, references and loads around kinrange
 * ----------------------------------------------------------------------------
-* Each deck that includes this file defines its own vin_source and
-* clk_source; both reach the pins through the source impedances below. The
-* whole circuit has no DC operating point that ngspice finds reliably, so
-* the decks start with uic from a 100 ns supply ramp, as at power-up. The
-* clock starts high, so the first 1000 ns track and settle.
+* Each deck that includes this file defines its own vin_source, clk_source
+* and rst_source, which reach the pins through the source impedances below.
+* The whole circuit has no DC operating point that ngspice finds reliably,
+* so the decks start with uic from a 100 ns supply ramp, as at power-up.
+* The clock starts high, so the first 1000 ns track and settle.
 
 .include ../spice/kinrange.spice
 
@@ -35,7 +35,6 @@ Ibias   bias_supply  ibias       10u
 
 Rin     vin_source   vin         100
 Rclk    clk_source   clk         50
-Vrst    rst_source   0  pwl(0 0 300n 0 300.2n {vddd})
 Rrst    rst_source   rst_n       50
 
 * ============================================================================

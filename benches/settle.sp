@@ -30,6 +30,9 @@ Bsig vin_source 0 v = 1.5 + v(level) + v(weight) * 0.9 *
 Vclk clk_source 0 pwl(0 {vddd} 1000n {vddd} 1000.2n 0 2000n 0 2000.2n {vddd}
 + 3000n {vddd} 3000.2n 0 6000n 0 6000.2n {vddd} 7000n {vddd} 7000.2n 0)
 
+* Reset is released at 300 ns, once the supplies are up.
+Vrst rst_source 0 pwl(0 0 300n 0 300.2n {vddd})
+
 * ============================================================================
 * Run
 * ============================================================================

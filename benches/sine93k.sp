@@ -62,6 +62,9 @@ Vclk clk_source 0 pwl(0 {vddd}
 + 77000n {vddd} 77000.2n 0 78000n 0 78000.2n {vddd}
 + 79000n {vddd} 79000.2n 0 80000n 0 80000.2n {vddd})
 
+* Reset is released at 300 ns, once the supplies are up.
+Vrst rst_source 0 pwl(0 0 300n 0 300.2n {vddd})
+
 * ============================================================================
 * Run
 * ============================================================================
@@ -69,6 +72,7 @@ Vclk clk_source 0 pwl(0 {vddd}
 .control
 save v(vin_source) v(hold) v(exp0) v(exp1) v(ovr) v(xdut.phi1e)
 tran 20n 80u uic
+rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata sine93k.txt v(vin_source) v(hold) v(exp0) v(exp1) v(ovr) v(xdut.phi1e)

@@ -25,6 +25,9 @@ Vclk clk_source 0 pwl(0 {vddd}
 + 9000n {vddd} 9000.2n 0 10000n 0 10000.2n {vddd}
 + 11000n {vddd} 11000.2n 0 12000n 0 12000.2n {vddd})
 
+* Reset is released at 300 ns, once the supplies are up.
+Vrst rst_source 0 pwl(0 0 300n 0 300.2n {vddd})
+
 * ============================================================================
 * Run
 * ============================================================================

@@ -41,13 +41,17 @@ module expctl (
 
     assign flagged = captured[3:0] | captured[7:4];
 
-    assign sel[3] = valid & (flagged[3] | flagged[2]);
-    assign sel[2] = valid & ~(flagged[3] | flagged[2]) & flagged[1];
-    assign sel[1] = valid & ~(flagged[3] | flagged[2] | flagged[1]) & flagged[0];
-    assign sel[0] = valid & ~(flagged[3] | flagged[2] | flagged[1] | flagged[0]);
+    // From reset until the first clk_sel the gain-1 capacitor is flipped, so
+    // the S/H stays in closed loop and holds an in-range sample, and the
+    // outputs read exp = 3 with ovr = 1. The converter discards that sample
+    // as it discards any input beyond full scale.
+    assign sel[3] = ~valid | flagged[3] | flagged[2];
+    assign sel[2] =  valid & ~(flagged[3] | flagged[2]) & flagged[1];
+    assign sel[1] =  valid & ~(flagged[3] | flagged[2] | flagged[1]) & flagged[0];
+    assign sel[0] =  valid & ~(flagged[3] | flagged[2] | flagged[1] | flagged[0]);
 
     assign exp[1] = sel[3] | sel[2];
     assign exp[0] = sel[3] | sel[1];
-    assign ovr    = valid & flagged[3];
+    assign ovr    = ~valid | flagged[3];
 
 endmodule
