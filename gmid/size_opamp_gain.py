@@ -31,11 +31,33 @@ ZERO_FREQUENCY = 30e6        # Hz, left-half-plane zero of the nulling resistor
 
 # The clamps compare a 1/8 replica of the output device against two currents:
 # below MIN_CURRENT the first-stage output is pulled up, above MAX_CURRENT down.
+# The sink mirrors the replica's excess with SINK_GAIN. A gain of 4 held the
+# output device closer to MAX_CURRENT but left the clamp loop 24 deg of
+# phase margin at slow_hot.
 REPLICA_RATIO  = 8
 MIN_CURRENT    = 30e-6
 MAX_CURRENT    = 200e-6
-CLAMP_GMID     = 6.0         # MF and MS carry the whole tail current
+CLAMP_GMID     = 6.0         # MF carries the whole tail current
 CLAMP_LENGTH   = 0.45
+SINK_GAIN      = 2
+EXCESS_GMID    = 5.0         # MKHD and MKHM, fast diode pole on senseh
+EXCESS_LENGTH  = 0.45
+SINK_GMID      = 10.0        # MSD and MS
+SINK_LENGTH    = 0.45        # small gate on sinkgate for a quick release
+RELEASE        = 200e3       # Ohm from sinkgate to vss
+RELEASE_WIDTH  = 0.5         # um
+
+# MC, a follower from the output onto senseh, holds the output near
+# FLOOR_VOLTAGE at the lower rail, where the gate replica alone let it sink
+# to 0.07 V. MR, its copy, carries FLOOR_CURRENT on an rppd of FLOOR_VOLTAGE.
+# Weak inversion gives the steepest turn-on, so MC is off at the linear edge.
+FLOOR_CURRENT  = 3.75e-6     # A, one MKP unit
+FLOOR_VOLTAGE  = 0.283       # V at typ, 0.32 V at slow_hot
+FLOOR_GMID     = 22.8        # MR and MC at FLOOR_CURRENT
+FLOOR_LENGTH   = 1.0
+LINEAR_EDGE    = 0.30        # V, vcm - 1.2 V
+SLOPE_FACTOR   = 1.35        # weak-inversion n
+THERMAL_HOT    = 0.0343      # V, kT/q at 125 C
 
 CMIM_DENSITY   = 1.5e-15     # F/um2
 RPPD_SHEET     = 260.0       # Ohm/sq
@@ -104,7 +126,20 @@ replica_width  = output_width / REPLICA_RATIO
 low_reference  = bias_width * MIN_CURRENT / REPLICA_RATIO / UNIT_CURRENT
 high_reference = bias_width * MAX_CURRENT / REPLICA_RATIO / UNIT_CURRENT
 source_width   = width(nmos, tail_current, CLAMP_GMID, CLAMP_LENGTH, 1.5)
-sink_width     = width(pmos, tail_current, CLAMP_GMID, CLAMP_LENGTH, 1.0)
+
+diode_current  = tail_current / SINK_GAIN
+diode_width    = width(nmos, diode_current, SINK_GMID, SINK_LENGTH, 0.8)
+diode_vgs      = float(nmos.look_upVGS(GM_ID=SINK_GMID, L=SINK_LENGTH, VDS=0.8))
+sink_width     = SINK_GAIN * diode_width
+excess_current = diode_current + diode_vgs / RELEASE
+excess_width   = width(pmos, excess_current, EXCESS_GMID, EXCESS_LENGTH, 0.9)
+clamp_ceiling  = MAX_CURRENT + REPLICA_RATIO * excess_current
+release_length = RELEASE / RPPD_SHEET * RELEASE_WIDTH
+
+floor_width    = width(nmos, FLOOR_CURRENT, FLOOR_GMID, FLOOR_LENGTH, 0.6)
+floor_length   = FLOOR_VOLTAGE / FLOOR_CURRENT / RPPD_SHEET * RELEASE_WIDTH
+edge_current   = FLOOR_CURRENT * math.exp(-(LINEAR_EDGE - FLOOR_VOLTAGE)
+                                          / (SLOPE_FACTOR * THERMAL_HOT))
 
 # ============================================================================
 # Report
@@ -123,7 +158,12 @@ rows = [
     ("low reference MKP",    f"W = {low_reference:6.1f} um  ({MIN_CURRENT / REPLICA_RATIO * 1e6:.2f} uA)"),
     ("high reference MKHP",  f"W = {high_reference:6.1f} um  ({MAX_CURRENT / REPLICA_RATIO * 1e6:.2f} uA)"),
     ("clamp source MF",      f"W = {source_width:6.1f} um  L = {CLAMP_LENGTH} um"),
-    ("clamp sink MS",        f"W = {sink_width:6.1f} um  L = {CLAMP_LENGTH} um"),
+    ("excess MKHD MKHM",     f"W = {excess_width:6.1f} um  L = {EXCESS_LENGTH} um  ({excess_current * 1e6:.0f} uA)"),
+    ("sink diode MSD",       f"W = {diode_width:6.1f} um  L = {SINK_LENGTH} um  VGS = {diode_vgs:.2f} V"),
+    ("clamp sink MS",        f"W = {sink_width:6.1f} um  L = {SINK_LENGTH} um  (M6 held under {clamp_ceiling * 1e6:.0f} uA)"),
+    ("release RSG",          f"{RELEASE / 1e3:.0f} kOhm, rppd W = {RELEASE_WIDTH} um  L = {release_length:.0f} um"),
+    ("floor MR MC",          f"W = {floor_width:6.1f} um  L = {FLOOR_LENGTH} um  (MC {edge_current * 1e6:.1f} uA at {LINEAR_EDGE} V, 125 C)"),
+    ("floor RF",             f"{FLOOR_VOLTAGE / FLOOR_CURRENT / 1e3:.0f} kOhm, rppd W = {RELEASE_WIDTH} um  L = {floor_length:.0f} um"),
     ("offset, 3 sigma",      f"pair {pair_offset:.2f} mV, mirror {mirror_offset:.2f} mV"),
 ]
 for name, text in rows:

@@ -35,19 +35,43 @@ XCC   zero   out    cap_cmim w=20u l=20u                          $ 600 fF: 11.6
 * Overload clamps
 * ============================================================================
 * MK and MKH are 1/8 replicas of M6 held against 3.75 uA and 25 uA. When the
-* output stays at a rail, the replica whose reference wins swings its sense
-* node and turns on MF or MS, which holds stage1 where M6 carries 30 uA or
-* 200 uA, so the stage leaves the rail within a few ns. Both sense nodes sit
-* at a rail in normal operation, where MF and MS are reverse biased. The
-* 30 uA floor in M6 also caps the rising slew near 22 V/us, well above the
-* 4.7 V/us of a full-scale input at gain 8.
+* output stays at the upper rail, sense rises and the follower MF holds
+* stage1 where M6 carries 30 uA. The 30 uA floor also caps the rising slew
+* near 22 V/us, well above the 4.7 V/us of a full-scale input at gain 8.
+*
+* At the lower rail MKHD takes the replica current beyond 25 uA, and MKHM
+* and MSD mirror it into MS, an NMOS sink from stage1 with full gate drive
+* at every corner. It holds M6 between 200 uA and 390 uA while the 40 uA
+* tail pushes stage1 up. The mirrors have a gain of 2, since a gain of 4
+* left the clamp loop 24 deg of phase margin at slow_hot. In the linear
+* range the replica stays under 20 uA, senseh sits within 0.1 V of vdd and
+* MKHD, MKHM and MS are off. RSG pulls sinkgate to vss once the clamp lets
+* go. Without it the diode MSD emptied the node slowly, and the current left
+* in MS moved the first in-range sample by 1 mV at typ.
+*
+* MC adds the output level to senseh. The gate replica alone let the output
+* sink to 0.07 V at slow_hot, 0.22 V below the linear range, and the first
+* in-range sample came 3 mV late. MR, a copy of MC, carries 3.75 uA on the
+* floor resistor RF (0.28 V at typ, 0.32 V at slow_hot), so MC turns on as
+* out falls to that level and holds it near 0.27 V at slow_hot. At 0.3 V,
+* the bottom of the swing, MC feeds about 10 uA into out and the loop gain
+* there falls from 58.8 to 48.8 dB at slow_hot. In-range samples end at
+* vcm - 0.97 V, where MC carries well under 1 uA and MKHD and MS are off.
 
-XMK   sense  stage1 vss    vss    sg13_hv_nmos w=8.4u  l=1u    ng=1   $ M6 / 8
-XMKP  sense  bias   vdd    vdd    sg13_hv_pmos w=4.9u  l=1u    ng=1   $ 3.75 uA: M6 at 30 uA
-XMF   vdd    sense  stage1 vss    sg13_hv_nmos w=2.6u  l=0.45u ng=1   $ sources the 40 uA tail
-XMKH  senseh stage1 vss    vss    sg13_hv_nmos w=8.4u  l=1u    ng=1   $ M6 / 8
-XMKHP senseh bias   vdd    vdd    sg13_hv_pmos w=32.7u l=1u    ng=4   $ 25 uA: M6 at 200 uA
-XMS   vss    senseh stage1 stage1 sg13_hv_pmos w=11u   l=0.45u ng=1   $ sinks the 40 uA tail, own well
+XMK   sense    stage1   vss    vss    sg13_hv_nmos w=8.4u  l=1u    ng=1   $ M6 / 8
+XMKP  sense    bias     vdd    vdd    sg13_hv_pmos w=4.9u  l=1u    ng=1   $ 3.75 uA: M6 at 30 uA
+XMF   vdd      sense    stage1 vss    sg13_hv_nmos w=2.6u  l=0.45u ng=1   $ sources the 40 uA tail
+XMKH  senseh   stage1   vss    vss    sg13_hv_nmos w=8.4u  l=1u    ng=1   $ M6 / 8
+XMKHP senseh   bias     vdd    vdd    sg13_hv_pmos w=32.7u l=1u    ng=4   $ 25 uA: M6 at 200 uA
+XMKHD senseh   senseh   vdd    vdd    sg13_hv_pmos w=4.5u  l=0.45u ng=1   $ gm/ID 5 at 24 uA: fast diode pole
+XMKHM sinkgate senseh   vdd    vdd    sg13_hv_pmos w=4.5u  l=0.45u ng=1   $ 1:1 with MKHD
+XMSD  sinkgate sinkgate vss    vss    sg13_hv_nmos w=4.4u  l=0.45u ng=1   $ gm/ID 10 at 20 uA, small gate for a quick release
+XMS   stage1   sinkgate vss    vss    sg13_hv_nmos w=8.8u  l=0.45u ng=2   $ 2 x MSD: sinks the 40 uA tail
+XRSG  sinkgate vss      vss    rppd   w=0.5u  l=385u                   $ 200 kOhm: empties sinkgate in about 5 ns
+XMCP  level    bias     vdd    vdd    sg13_hv_pmos w=4.9u  l=1u    ng=1   $ 3.75 uA, as MKP
+XMR   level    level    floor  vss    sg13_hv_nmos w=40u   l=1u    ng=4   $ weak inversion: steepest turn-on
+XRF   floor    vss      vss    rppd   w=0.5u  l=145u                   $ 75 kOhm: floor at 0.28 V typical
+XMC   senseh   level    out    vss    sg13_hv_nmos w=40u   l=1u    ng=4   $ copy of MR, source at out
 
 * ============================================================================
 * Wire loads
