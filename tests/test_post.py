@@ -20,15 +20,16 @@ import records  # noqa: E402
 import sine93k  # noqa: E402
 
 VDD, VDDD = 3.3, 1.2
-CASES = ROOT / "tests" / "cases"
+BOTTOM    = 1.75
+CASES     = ROOT / "tests" / "cases"
 
 
 # ============================================================================
 # Synthetic records
 # ============================================================================
 
-def staircase(levels, delay=0.0, ramps=()):
-    """A record in which every sample is held and flagged ideally."""
+def staircase(levels, delay=0.0, ramps=(), lag=0.0):
+    """A record in which every sample is held and flagged ideally, the sample lagging the output by lag."""
     step = 0.5e-9
     time = np.arange(0, records.FIRST + len(levels) * records.PERIOD, step)
     vin = np.full_like(time, records.VCM)
@@ -41,9 +42,20 @@ def staircase(levels, delay=0.0, ramps=()):
         vin[inside] = records.VCM + levels[n] + slope * (time[inside] - edge)
 
     phase = (time - records.FIRST) % records.PERIOD
-    phi1e = np.where(phase >= records.PERIOD / 2 + 15e-9, VDD, 0.0)
-    lagged = np.interp(time - delay, time, vin)
-    outs = [np.clip(records.VCM + g * records.ATTENUATION * (lagged - records.VCM), 0.2, 3.1) for g in records.GAINS]
+    tracking = (time < records.FIRST) | (phase >= records.PERIOD / 2 + 15e-9)
+    phi1e = np.where(tracking, VDD, 0.0)
+    phi1e[np.isclose(phase, 0) & (time >= records.FIRST)] = VDD / 2
+
+    def channels(shift):
+        lagged = np.interp(time - shift, time, vin)
+        return [np.clip(g * records.ATTENUATION * (lagged - records.VCM), -1.3, 1.6) for g in records.GAINS]
+
+    outs = [records.VCM + v for v in channels(delay - lag)]
+
+    # the sample freezes at the falling edge until the next track
+    frozen = np.where(tracking, time, records.FIRST + np.floor((time - records.FIRST) / records.PERIOD) * records.PERIOD)
+    bottoms = [np.full_like(time, BOTTOM) for _ in records.GAINS]
+    tops = [BOTTOM + np.interp(frozen, time, v) for v in channels(delay)]
 
     hold = np.full_like(time, records.VCM)
     exp0, exp1, ovr = (np.zeros_like(time) for _ in range(3))
@@ -57,7 +69,16 @@ def staircase(levels, delay=0.0, ramps=()):
         exp1[window] = VDDD * (exponent >> 1)
         ovr[window] = VDDD * over
     return {"time": time, "v(vin_source)": vin, "v(hold)": hold, "v(exp0)": exp0, "v(exp1)": exp1,
-            "v(ovr)": ovr, "v(xdut.phi1e)": phi1e, **{f"v(xdut.out{k})": outs[k] for k in range(4)}}
+            "v(ovr)": ovr, "v(xdut.phi1e)": phi1e, **{f"v(xdut.out{k})": outs[k] for k in range(4)},
+            **{f"v(xdut.top{k})": tops[k] for k in range(4)}, **{f"v(xdut.bottom{k})": bottoms[k] for k in range(4)}}
+
+
+def shifted(record, name, volts, sample, lead=5e-9):
+    """Add volts to a column from lead before one sampling edge to the next edge."""
+    edge = records.FIRST + sample * records.PERIOD
+    window = (record["time"] >= edge - lead) & (record["time"] < edge + records.PERIOD)
+    record[name] = record[name] + volts * window
+    return record
 
 
 def write(record, path, names):
@@ -102,72 +123,173 @@ class SelectionTest(unittest.TestCase):
 # ============================================================================
 
 class FrontendTest(unittest.TestCase):
-    def judge(self, record):
-        return frontend.judge(record, len(LEVELS), VDD, VDDD)
+    def judge(self, record, count=len(LEVELS)):
+        return frontend.judge(record, count, VDD, VDDD)
+
+    def faults(self, record, count=len(LEVELS)):
+        return [v["fault"] for v in self.judge(record, count)]
 
     def test_ideal_record_has_no_bad_sample(self):
-        verdicts = self.judge(staircase(LEVELS))
-        self.assertEqual([v["fault"] for v in verdicts], [""] * len(LEVELS))
+        self.assertEqual(self.faults(staircase(LEVELS)), [""] * len(LEVELS))
 
-    def test_held_value_off_by_twenty_millivolts(self):
+    # hold against its own sample
+
+    def test_held_value_off_its_sample_by_twelve_millivolts(self):
         record = staircase(LEVELS)
-        record["v(hold)"] = record["v(hold)"] + 0.020 * (record["time"] > records.FIRST + 3 * records.PERIOD)
-        faults = [v["fault"] for v in self.judge(record)]
+        record["v(hold)"] = record["v(hold)"] + 0.012 * (record["time"] > records.FIRST + 3 * records.PERIOD)
+        faults = self.faults(record)
         self.assertEqual(faults[:3], ["", "", ""])
-        self.assertTrue(all(fault == "held value off" for fault in faults[3:]))
+        self.assertTrue(all(fault == "held value off its sample" for fault in faults[3:]))
 
     def test_nine_millivolts_passes(self):
         record = staircase(LEVELS)
         record["v(hold)"] = record["v(hold)"] - 0.009
-        self.assertTrue(all(not v["fault"] for v in self.judge(record)))
+        self.assertEqual(self.faults(record), [""] * len(LEVELS))
 
-    def test_held_value_twice_too_large(self):
+    def test_held_value_twice_its_sample(self):
         record = staircase(LEVELS)
         record["v(hold)"] = records.VCM + 2 * (record["v(hold)"] - records.VCM)
-        faults = [v["fault"] for v in self.judge(record)]
-        self.assertTrue(all(fault == "held value off" for fault in faults))
+        self.assertTrue(all(fault == "held value off its sample" for fault in self.faults(record)))
 
     def test_held_value_of_wrong_sign(self):
         record = staircase(LEVELS)
         record["v(hold)"] = 2 * records.VCM - record["v(hold)"]
-        faults = [v["fault"] for v in self.judge(record)]
-        self.assertTrue(all(fault == "held value off" for fault in faults))
+        self.assertTrue(all(fault == "held value off its sample" for fault in self.faults(record)))
+
+    # sample against its ideal
+
+    def test_sample_off_its_ideal_with_hold_following(self):
+        record = staircase(LEVELS)
+        for name in ("v(xdut.top0)", "v(hold)"):
+            shifted(record, name, 0.012, 1)
+        faults = self.faults(record)
+        self.assertEqual(faults[1], "sample off its ideal")
+        self.assertEqual(faults[:1] + faults[2:], [""] * (len(LEVELS) - 1))
+
+    def test_parts_that_cancel_are_caught(self):
+        record = staircase(LEVELS)
+        shifted(record, "v(xdut.top0)", -0.012, 1)
+        verdict = self.judge(record)[1]
+        self.assertAlmostEqual(verdict["held"] - verdict["ideal"], 0.0, places=9)
+        self.assertEqual(verdict["fault"], "held value off its sample")
+
+    def test_parts_within_tolerance_that_add_up_are_caught(self):
+        record = staircase(LEVELS)
+        shifted(record, "v(xdut.top0)", 0.006, 1)
+        shifted(record, "v(hold)", 0.012, 1)
+        self.assertEqual(self.faults(record)[1], "held value off")
+
+    def test_sample_twice_too_large(self):
+        record = staircase(LEVELS)
+        for k in range(4):
+            name = f"v(xdut.top{k})"
+            record[name] = BOTTOM + 2 * (record[name] - BOTTOM)
+        record["v(hold)"] = records.VCM + 2 * (record["v(hold)"] - records.VCM)
+        self.assertTrue(all(fault == "sample off its ideal" for fault in self.faults(record)))
+
+    def test_top_and_bottom_swapped(self):
+        record = staircase(LEVELS)
+        for k in range(4):
+            record[f"v(xdut.top{k})"], record[f"v(xdut.bottom{k})"] = record[f"v(xdut.bottom{k})"], record[f"v(xdut.top{k})"]
+        self.assertTrue(all(fault == "held value off its sample" for fault in self.faults(record)))
+
+    def test_known_figures(self):
+        record = staircase(LEVELS)
+        shifted(record, "v(xdut.top0)", 0.003, 1)
+        shifted(record, "v(hold)", -0.004, 1)
+        verdict = self.judge(record)[1]
+        self.assertEqual(verdict["exp"], 0)
+        self.assertAlmostEqual((verdict["held"] - records.VCM - verdict["sampled"]) * 1e3, -7.0, places=6)
+        self.assertAlmostEqual((records.VCM + verdict["sampled"] - verdict["ideal"]) * 1e3, 3.0, places=6)
+        self.assertAlmostEqual(verdict["sampled"], 8 * records.ATTENUATION * 0.10 + 0.003, places=9)
+        self.assertEqual(verdict["fault"], "")
+
+    def test_only_the_selected_channel_counts_in_both_orders(self):
+        levels = [0.05, 0.20, 0.05, 0.20]
+        for selected, other in ((0, 1), (1, 0)):
+            samples = [n for n, x in enumerate(levels) if x == (0.05 if selected == 0 else 0.20)]
+            record = staircase(levels)
+            for n in samples:
+                shifted(record, f"v(xdut.top{other})", 0.050, n)
+            self.assertEqual(self.faults(record, len(levels)), [""] * len(levels), (selected, other))
+            record = staircase(levels)
+            for n in samples:
+                shifted(record, f"v(xdut.top{selected})", 0.050, n)
+            faults = self.faults(record, len(levels))
+            self.assertEqual([n for n, fault in enumerate(faults) if fault], samples, (selected, other))
+
+    # exponent
 
     def test_exponent_bits_swapped(self):
         record = staircase(LEVELS)
         record["v(exp0)"], record["v(exp1)"] = record["v(exp1)"], record["v(exp0)"]
-        faults = [v["fault"] for v in self.judge(record)]
+        faults = self.faults(record)
         wrong = [n for n, x in enumerate(LEVELS) if min(records.acceptable(x))[0] in (1, 2)]
         self.assertEqual([n for n, fault in enumerate(faults) if fault], wrong)
 
     def test_ovr_stuck_high(self):
         record = staircase(LEVELS)
         record["v(ovr)"] = np.full_like(record["time"], VDDD)
-        faults = [v["fault"] for v in self.judge(record)]
+        faults = self.faults(record)
         self.assertEqual([n for n, fault in enumerate(faults) if fault], [n for n, x in enumerate(LEVELS) if abs(x) < 1.0])
 
     def test_rising_clock_edge_is_no_sample(self):
         record = staircase(LEVELS)
         record["v(xdut.phi1e)"] = VDD - record["v(xdut.phi1e)"]
-        faults = [v["fault"] for v in self.judge(record)]
-        self.assertTrue(all(fault == "no sampling edge" for fault in faults))
+        self.assertTrue(all(fault == "no sampling edge" for fault in self.faults(record)))
 
-    def test_ramp_uses_the_channel_delay(self):
+    # ramp
+
+    def test_ramp_uses_the_delay_to_the_sample(self):
         levels = [0.05, 0.1274, -0.10]
-        record = staircase(levels, delay=20e-9, ramps=[(1, 0.584e6)])
-        delay = frontend.channel_delay(record, records.FIRST + records.PERIOD)
-        self.assertAlmostEqual(delay * 1e9, 20.0, delta=0.2)
-        self.assertTrue(all(not v["fault"] for v in frontend.judge(record, 3, VDD, VDDD)))
+        record = staircase(levels, delay=25e-9, lag=5e-9, ramps=[(1, 0.584e6)])
+        edge = records.FIRST + records.PERIOD
+        self.assertAlmostEqual(frontend.sample_delay(record, edge, 0) * 1e9, 25.0, delta=0.1)
+        self.assertEqual(self.faults(record, 3), ["", "", ""])
+
+    def test_delay_ignores_the_channel_static_error(self):
+        levels = [0.05, 0.1274, -0.10]
+        record = staircase(levels, delay=25e-9, ramps=[(1, 0.584e6)])
+        shifted(record, "v(xdut.top0)", -0.006, 1, lead=900e-9)
+        edge = records.FIRST + records.PERIOD
+        self.assertAlmostEqual(frontend.sample_delay(record, edge, 0) * 1e9, 25.0, delta=0.1)
+        verdict = self.judge(record, 3)[1]
+        self.assertAlmostEqual((records.VCM + verdict["sampled"] - verdict["ideal"]) * 1e3, -6.0, delta=0.05)
+
+    def test_falling_ramp_on_gain_two(self):
+        levels = [0.05, -0.5095, -0.10]
+        record = staircase(levels, delay=18e-9, ramps=[(1, -0.5e6)])
+        edge = records.FIRST + records.PERIOD
+        self.assertAlmostEqual(frontend.sample_delay(record, edge, 2) * 1e9, 18.0, delta=0.1)
+        self.assertAlmostEqual(frontend.sample_delay(record, edge, 3) * 1e9, 18.0, delta=0.1)
+        self.assertEqual(self.faults(record, 3), ["", "", ""])
 
     def test_ramp_sampled_late_is_caught(self):
         levels = [0.05, 0.1000, -0.10]
         record = staircase(levels, delay=20e-9, ramps=[(1, 0.584e6)])
         edge = records.FIRST + records.PERIOD
-        late = records.ideal_hold(float(np.interp(edge + 5e-9 - 20e-9, record["time"], record["v(vin_source)"])) - records.VCM, 0)
-        window = (record["time"] > edge + 50e-9) & (record["time"] < edge + records.PERIOD)
-        record["v(hold)"][window] = late
-        faults = [v["fault"] for v in frontend.judge(record, 3, VDD, VDDD)]
-        self.assertEqual(faults, ["", "held value off", ""])
+        late = float(np.interp(edge + 5e-9 - 20e-9, record["time"], record["v(vin_source)"])) - records.VCM
+        window = (record["time"] > edge) & (record["time"] < edge + 1000e-9)
+        record["v(xdut.top0)"][window] = BOTTOM + 8 * records.ATTENUATION * late
+        record["v(hold)"][(record["time"] > edge + 50e-9) & (record["time"] < edge + records.PERIOD)] = records.ideal_hold(late, 0)
+        self.assertEqual(self.faults(record, 3), ["", "sample off its ideal", ""])
+
+    def test_ramp_too_short_has_no_delay(self):
+        levels = [0.05, 0.1274, -0.10]
+        record = staircase(levels, delay=20e-9, ramps=[(1, 0.584e6)])
+        edge = records.FIRST + records.PERIOD
+        early = (record["time"] >= edge - 300e-9) & (record["time"] < edge - 150e-9)
+        record["v(vin_source)"][early] = records.VCM + 0.1274 - 0.584e6 * 150e-9
+        self.assertIsNone(frontend.sample_delay(record, edge, 0))
+        self.assertEqual(self.faults(record, 3)[1], "no channel delay on the ramp")
+
+    def test_ramp_on_a_clipped_channel_has_no_delay(self):
+        record = staircase([0.05, 0.30, -0.10], delay=20e-9, ramps=[(1, 0.584e6)])
+        edge = records.FIRST + records.PERIOD
+        self.assertIsNone(frontend.sample_delay(record, edge, 0))
+        self.assertAlmostEqual(frontend.sample_delay(record, edge, 2) * 1e9, 20.0, delta=0.1)
+
+    # files
 
     def test_main_prints_the_figure(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -178,14 +300,33 @@ class FrontendTest(unittest.TestCase):
         self.assertEqual(code, 0)
         self.assertIn("bad_samples = 0", output.getvalue())
 
+    def test_main_counts_bad_samples(self):
+        record = staircase(LEVELS)
+        shifted(record, "v(hold)", 0.012, 2)
+        shifted(record, "v(xdut.top1)", 0.012, 4)
+        shifted(record, "v(hold)", 0.012, 4)
+        with tempfile.TemporaryDirectory() as folder:
+            write(record, Path(folder) / "frontend.txt", frontend.COLUMNS)
+            output = io.StringIO()
+            with redirect_stdout(output), EnvironmentOf(VDD, VDDD):
+                code = frontend.main(["--folder", folder, "--samples", str(len(LEVELS))])
+        self.assertEqual(code, 0)
+        self.assertIn("bad_samples = 2", output.getvalue())
+
     def test_missing_and_garbled_records_fail(self):
-        for case in (None, "garbled_record.txt", "missing_column_record.txt", "empty_record.txt"):
+        cases = (None, "garbled_record.txt", "missing_column_record.txt", "empty_record.txt",
+                 "frontend_garbled_sample.txt", "frontend_missing_bottom.txt")
+        for case in cases:
             with tempfile.TemporaryDirectory() as folder:
                 if case:
                     (Path(folder) / "frontend.txt").write_text((CASES / case).read_text())
                 with redirect_stderr(io.StringIO()), redirect_stdout(io.StringIO()), EnvironmentOf(VDD, VDDD):
                     code = frontend.main(["--folder", folder, "--samples", "3"])
                 self.assertEqual(code, 1, case)
+
+    def test_garbled_case_is_read_past_its_header(self):
+        header = (CASES / "frontend_garbled_sample.txt").read_text().splitlines()[0].split()
+        self.assertTrue(all(name in header for name in frontend.COLUMNS))
 
 
 # ============================================================================
