@@ -9,7 +9,7 @@ GMID    := build/gmid
 TABLES  := $(GMID)/sg13_hv_nmos_tt_27C.pkl $(GMID)/sg13_hv_pmos_tt_27C.pkl
 JOBS    ?= $(shell nproc)
 
-.PHONY: all venv gmid size rtl demo test unit signoff clean
+.PHONY: all venv gmid size rtl demo test unit signoff crossed clean
 
 all: venv gmid rtl
 
@@ -59,6 +59,10 @@ signoff: all
 	echo "== open items (signoff/pending)"; cat signoff/pending; exit $$status
 
 test: unit signoff
+
+# Block benches at crossed process and passive corners, outside CI
+crossed: all
+	signoff run sweeps/crossed.toml
 
 demo: all
 	signoff sim signoff/kinrange.toml sine93k --corner typ

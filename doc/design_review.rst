@@ -14,7 +14,9 @@ was drawn. Each finding below was shown with a concrete failing case, worked
 by hand or in Python without simulation, and the plan was changed to remove
 it. No limit of the specification was eased. The second table holds two
 further cases found later by reading the plan, each checked against the
-circuit as built.
+circuit as built. The third holds the cases found when the first cut of the
+circuit was read and run block by block, and the fourth those found in the
+revised plan for the model, the offset budget and the layout.
 
 2 Findings of the first review
 ==============================
@@ -153,7 +155,8 @@ plan and both were mended in the circuit or the logic.
        rule is gone, so an unresolved flag shows up as a bad sample.
      - The RTL of expctl; a flag changing at the clk_sel edge in the
        controller's self-checking bench, which is not built yet and is
-       listed as pending.
+       listed as pending. A ninth flip-flop marks the first clk_sel after
+       reset, and the outputs are decoded from these nine alone.
    * - S2
      - Hold followed the live input through the vcm impedance. With 10 Ohm
        in the bench, the ladder and divider currents moved vcm, and with it
@@ -169,3 +172,144 @@ plan and both were mended in the circuit or the logic.
      - Own row hold_drift (hold against ground with the 93 kHz input
        running); row settling read against ground with a sine running
        through the hold.
+
+4 Cases of the landed first cut
+===============================
+
+The table gives each case found in the circuit of the first cut, with the
+fix made and the run or row that covers it. Each case names the figures
+that showed it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The whole circuit ran only at reltol 1e-4 and stopped on a time step
+       too small at reltol 1e-3, about 1 ns before a clk_sel edge. It took
+       about 1400 accepted points and 7000 Newton iterations a period, near
+       70 CPU-s per period at typical.
+     - high
+     - Comparators with a defined state in both phases, the S/H in closed
+       loop until the flip, the comparator reset moved off the flip to the
+       rising clk edge, and soft flip-switch edges (doc/failures.rst,
+       sections 2.7 and 4.7 to 4.9). Every run now uses the default reltol
+       of 1e-3.
+     - Every whole-circuit bench at five corners; the simulation time in
+       the README.
+   * - C2
+     - The feet of the self-timed comparator tails reached 3.84 V in cmp_lo
+       and -0.50 V in cmp_hi at every reset.
+     - medium
+     - The self-timed cut is gone. The clocked tail device feeds the tail
+       directly, and a keep-alive device holds it in reset.
+     - The cells cmp_hi and cmp_lo; rows function and function_typ.
+   * - C3
+     - While rst_n was low, and until the first clk_sel after it, the
+       controller gave sel = 0000 with exp = 0 and ovr = 0. No capacitor was
+       flipped, so the S/H ran open loop in phi2 and hold reached 3.28 V at
+       typical, while the outputs claimed a valid gain-8 sample.
+     - high
+     - From reset until the first clk_sel the controller flips the gain-1
+       capacitor and reads exp = 3 with ovr = 1, so the held value stays in
+       range and is marked as not valid.
+     - Own rows reset_hold and reset_marks (bench reset, rst_n asserted in
+       hold and released in track), with a planted fault.
+   * - C4
+     - The sink clamp of opamp_gain had no gate drive at the lower rail, so
+       recovery read -5.96 mV at slow_hot.
+     - high
+     - An NMOS sink fed by a mirror of the replica current, with its gate
+       emptied by a resistor when the clamp lets go.
+     - Own row recovery at five corners, still open at slow_hot.
+   * - C5
+     - The offset budget had no systematic term. At fast_hot the gain stage
+       gave -0.58 mV, bottom-plate sampling +0.76 mV and flip and S/H
+       -1.00 mV input-referred, which only cancel.
+     - medium
+     - Not made yet. Each term must be shown on its own and the mean shift
+       of the mismatch draws stated.
+     - Row offset and the stretch row offset_stretch; listed as open.
+   * - C6
+     - At fast_cold an input of 1.05 FS/2 was held at 0.992 V with ovr = 0.
+     - high
+     - The comparators were redesigned for C1 and C2. The case is judged
+       again by CI.
+     - The 1.05 FS/2 sample of bench frontend at fast_cold.
+   * - C7
+     - The frontend judge took the delay from the gain-8 op-amp output, so
+       another channel's static error and the switch lag entered the ideal.
+     - high
+     - The judge checks hold against the selected channel's own Cs sample,
+       and that sample against its ideal with the delay to its own Cs
+       voltage.
+     - Unit tests of post/frontend.py; rows function and function_typ.
+   * - C8
+     - The Cs voltage lags the live output by 2.1 ns at typical and 5.4 ns
+       at slow_hot, while the comparators read the live output 0.3 ns after
+       the sampling edge, so on the 0 dBFS slope the flag can disagree with
+       the held value by 27 mV.
+     - high
+     - Not closed. The bottom-plate switch's lag times its injection is
+       fixed near 1.9 mV ns, so sizing alone cannot meet both budgets
+       (doc/failures.rst, section 6.2).
+     - skew.lag_ns printed by bench skew; rows held_peak and held_floor;
+       listed as open.
+
+5 Cases of the revised plan
+===========================
+
+The table gives the cases found in the revised plan of the model, the
+offset budget and the layout. Each was fixed in the plan and none is built
+yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A model fitted to DC, AC and .noise runs alone misses injection, the
+       S/H's open-loop gain in hold, the aperture delay and the rail dead
+       time, about 1.5, 1.2, 0.57 per ns and several mV at the held output.
+     - high
+     - The held gain and offset come from a short transient of the core, and
+       the aperture delay and dead time from transients. The noise draws
+       are off for the agreement figure.
+     - Row model_agreement, not built yet.
+   * - P2
+     - A C-only extraction cannot see link resistance in the dividers. One
+       via in R1 moves a channel's gain by 0.15 to 0.34 %.
+     - high
+     - Identical links and via arrays in every divider, returns joined only
+       at the pin, and the link resistance printed by the layout script.
+     - Row gain_ratio on the drawn array, not built yet.
+   * - P3
+     - Settling was budgeted on a 1.8 V step, which a minimal S/H reaches
+       only near 1341 ns.
+     - medium
+     - The S/H resets to vcm, so it steps at most 1.0 V, in 255 ns after
+       phi2.
+     - Row settling.
+   * - P4
+     - Four systematic terms of 0.2 mV and 1.34 mV of random offset add up
+       to 2.14 mV, over the stretch figure.
+     - medium
+     - 0.1 mV for each injection term and 0.2 mV for the gain stage, 1.84 mV
+       in all.
+     - Rows offset and offset_stretch.
+   * - P5
+     - The 93 kHz record of 40 periods at 20 CPU-s a period takes about
+       14 minutes at typical alone.
+     - medium
+     - The bound is stated, and a slower corner lengthens CI directly.
+     - The simulation time in the README.

@@ -57,6 +57,34 @@ The 30 uA floor that the clamp keeps in the output device caps the rising
 slew near 22 V/us. The signal needs 4.7 V/us, so the limit was accepted and
 noted beside the device.
 
+1.6 Sink clamp without gate drive
+---------------------------------
+
+The sink clamp was a PMOS from stage1 to vss gated by senseh. At the lower
+rail senseh fell to 0.06 to 0.09 V, so the PMOS could not sink the 40 uA
+tail, and recovery read -5.96 mV at slow_hot. The clamp is now an NMOS sink
+fed by a mirror of the replica current above 25 uA, with a gain of 2, and a
+200 kOhm resistor that empties its gate once the clamp lets go. Without the
+resistor the slowly emptying gate moved the first sample by 1 mV at typ and
+2.2 mV at fast_hot. Recovery then read within 0.38 mV at four corners and
+-2.99 mV at slow_hot, where the output still sat at 0.07 V at the lower
+rail and left it late.
+
+1.7 Output depth at the lower rail
+----------------------------------
+
+With the sink of section 1.6 the output device was held above 200 uA at
+the lower rail, so the output sat at 0.07 V, 0.22 V below the linear
+range, and recovery read -3.30 mV at slow_hot. A stronger sink did not
+help. An NMOS follower MC from the output onto senseh, with a copy MR on a
+75 kOhm rppd floor, now holds the output at 0.25 to 0.29 V, and recovery
+reads within 0.93 mV at five corners. The cost is a load on the output at
+the bottom of its swing. At 0.3 V MC feeds about 10 uA into out, and the
+loop gain there falls from 58.8 to 48.8 dB at slow_hot. At the crossing of
+fast transistors with slow passives at 125 C and 3.0 V the floor rises to
+0.324 V and the loop gain at 0.3 V falls to 19 dB. In-range samples end
+at vcm - 0.97 V, where the loop gain is normal from 0.35 V up.
+
 2 Comparators
 =============
 
@@ -108,6 +136,25 @@ The SR latch of cmp_lo came out of the operating point halfway and the
 transient stopped at 23 ns on a time step too small. One feedback device
 of each latch was widened, so that the latch settles at every corner with
 the clock low.
+
+2.7 Comparator nodes without a defined state
+--------------------------------------------
+
+The self-timed tail left a foot node between two devices that were both
+off after a decision, and the gate edge of the clocked device drove it
+beyond the rails at every reset, to 3.84 V in cmp_lo and -0.50 V in cmp_hi.
+In reset the tail of cmp_lo had no DC path, and about 0.06 pA of leakage
+held it, so the operating point failed at fast_cold. The losing drain
+and the tail crawled through a 3 uA device for tens of nanoseconds after
+each decision. With the comparators replaced by behavioural ones the
+whole circuit ran at reltol 1e-3, and with either type as transistors it
+stopped. Both comparators are now plain StrongARM cores with a clocked tail
+and a 3 uA keep-alive device that holds the tail at the pair's conduction
+point in reset. The SR latch, the decision detect and the self-timed cut
+are gone. Each comparator stays in evaluation until the rising clk edge,
+where every node of a decided core sits at a rail through a conducting
+device, and an inverter on each latch node gives equal loads. cmp_hi has
+16 MOS and cmp_lo 20, against 31 and 33 before.
 
 3 Array
 =======
@@ -178,6 +225,54 @@ the end of phic at clk_sel closed the top plates during hold, which reset
 clk_sel and fired phic again. The loop rang with a period near 30 ns for
 the whole low half of clk and slowed the whole-circuit transient about
 tenfold. The top-plate delay now starts from its own inverter of phi1e.
+
+4.6 Hold driven to a rail in reset
+----------------------------------
+
+While rst_n was low, and until the first clk_sel after it, expctl gave
+sel = 0000 with exp = 0 and ovr = 0. No sampling capacitor was flipped, so
+the S/H ran open loop through phi2 and hold reached 3.28 V with vdd at
+3.30 V, while the outputs marked a valid gain-8 sample. The controller now
+flips the gain-1 capacitor in reset and reads exp = 3 with ovr = 1, so hold
+stays in range and the converter discards the sample as it discards any
+input beyond full scale. The bench reset asserts rst_n in the middle of a
+run and holds both.
+
+4.7 S/H open loop before the flip
+---------------------------------
+
+The S/H was reset on phi1, which falls 3 ns after the sampling edge, and
+the flip came with phi2 about 45 ns later. For that time the op-amp ran
+open loop with a floating summing node, hold drifted by about 2 mV/ns,
+and the flip then closed the loop from wherever it had drifted. At reltol
+1e-3 the whole circuit stopped on a time step too small at that flip. The
+reset then followed phi2_n, which opened it just before the flip but
+closed it on late while the flip switches were still on, so the reset
+shorted the flipped capacitor, and a run at typ stopped there. The reset
+now takes phir, an inverter of phi2 that falls in 0.2 ns and rises over
+several nanoseconds, so it opens long before the flip switches close and
+closes about 4 ns after they open.
+
+4.8 Comparator reset and flip in one time step
+----------------------------------------------
+
+With the comparators reset when phi2 rose, eight latches reset and the
+flip closed the S/H loop within the same nanosecond. At reltol 1e-3 the
+solver took one step of several nanoseconds over both, Newton diverged,
+and every retry started from the diverged iterate, so the run stopped with
+the cause unrecorded. Each event alone ran through. phic now ends on the
+rising clk edge, a breakpoint of the bench clock, 960 ns after the flags
+are registered.
+
+4.9 Hard edges on the flip switches
+-----------------------------------
+
+With the reset and the flip apart, the flip alone still stopped some runs,
+at phi2 in a run with fixed selects at reltol 1e-3 and at 19.03 us in a
+frontend run at fast_cold at reltol 1e-4. swdrv drove the flip switches
+with 0.3 ns edges, so the whole flip fell into one time step of a few
+nanoseconds. swdrv now turns the switches on over about 10 ns through
+long-channel devices and off within a nanosecond through short ones.
 
 5 Benches
 =========
@@ -304,15 +399,50 @@ corners finished, with a worst of 0.00015 % at fast_hot. The level steps of
 sine93k, 100 ns after a sampling instant, ran at all five corners in that
 CI run.
 
-6 Open misses
-=============
+5.10 Solver error on the held value at reltol 1e-3
+--------------------------------------------------
 
-6.1 Whole front end at the corners
-----------------------------------
+With the fixes of sections 2.7 and 4.7 to 4.9 and KLU in place of the
+sparse solver, a four-period cut of frontend ran through at reltol 1e-3
+at all five corners, at about 19 CPU-s a period at typ. A settle run at
+typ at reltol 1e-3 then held the sample at -1.0 FS/2 0.53 mV away from a
+run at 1e-4, more than the 0.05 mV that the held value allows for the
+solver. Both runs agreed on the Cs voltage within 3 uV up to the flip and
+parted during it: Newton's current test scales with reltol, and the flip
+moves about 1 pC through the floating summing node, so each time step of
+the flip may leave about reltol times that charge behind. At reltol 1e-4
+the same run moved by 0.012 mV against 1e-5, so every run is signed off
+at 1e-4. A whole frontend record of 21 periods at reltol 1e-3 also stopped
+once, at the start of track at 36.02 us, so the circuit is not yet free of
+such steps.
 
-The frontend bench converts all 21 samples at typ and slow_cold but misses
-one at three corners. At fast_cold the gain-1 comparators do not flag an
-input of 1.05 FS/2, which is held at 0.992 V. At fast_hot and slow_hot the
-sample taken on a steep ramp through the gain-8 threshold is held 12.6 mV
-and 25.8 mV below the ideal that the post script computes with the
-channel's measured delay. Neither cause has been traced yet.
+6 Sampling and its judge
+========================
+
+6.1 Ramp judged with the wrong delay
+-----------------------------------
+
+The sample on the steep ramp through the gain-8 threshold read 12.6 and
+25.8 mV low at fast_hot and slow_hot. The judge took the delay to the
+gain-8 op-amp output, so another channel's static error and the lag of the
+sampling switches entered the ideal. It now checks hold against the
+selected channel's own Cs sample, and that sample against its ideal with
+the delay to its own Cs voltage. In a three-sample cut at slow_hot that
+sample read -6.3 mV.
+
+6.2 Sampling lag behind the live output
+---------------------------------------
+
+The comparators read the live gain-stage output 0.3 ns after the sampling
+edge, while the Cs voltage lags it by 2.1 ns at typ and 5.4 ns at
+slow_hot, so on the 0 dBFS slope at 93 kHz the flag is read up to 27 mV
+away from the held value. The lag is the RC of the 1 pF Cs with the
+bottom-plate NMOS and the top-plate gate in series. Widening the top-plate
+gate from 4/8 um to 19/38 um cut the lag at slow_hot only to 4.32 ns, added
+about 50 fF to each of phi1 and phi1_n, and moved the sample at the
+top-plate opening by up to 3 mV, so it was not kept. The bottom-plate
+switch cannot be widened, because its lag times its input-referred
+injection is fixed near 1.9 mV ns, against 0.07 mV ns for both budgets.
+Closing the lag needs another sampling arrangement, for example a
+half-size dummy on the bottom plate or comparators that see the same RC
+as the sample. It is listed as open.

@@ -32,7 +32,7 @@ The table lists the pins of the top level, spice/kinrange.spice. Each clock peri
 | vrefp, vrefn | input | 2.5 V, 0.5 V | Converter references, which also set the comparator thresholds at vcm +/- 0.970 V |
 | ibias | input | 10 uA | Bias current into the bias block |
 | clk | input | 1.2 V logic | 500 kHz sampling clock, sampling on the falling edge |
-| rst_n | input | 1.2 V logic | Asynchronous reset of the exponent controller, asserted low |
+| rst_n | input | 1.2 V logic | Asynchronous reset of the exponent controller, asserted low. From reset until the first sample after it, the gain-1 capacitor is held and exp = 3 with ovr = 1 marks the sample as not valid |
 | hold | output | vcm +/- 1 V | Held sample, loaded by the converter's 1 pF |
 | exp1, exp0 | output | 1.2 V logic | Exponent, 0 for gain 8 up to 3 for gain 1 |
 | ovr | output | 1.2 V logic | Input beyond full scale on the gain-1 channel |
