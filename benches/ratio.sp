@@ -22,10 +22,7 @@ Vbias   bias_supply  0  {vdd}
 * ============================================================================
 * The phases sit at track: top plates on, bottom plates at vcm and the flip
 * switches open, so every gain stage carries its real load. The comparators
-* are held in evaluation, not in reset as in track. In reset the tail of
-* cmp_lo is held by leakage alone, about 0.06 pA at fast_cold, and the
-* operating point does not converge. At typ their input load moves each
-* delay by about 2 ps, the skew by 0.1 ps and the ratios by under 1e-6 %.
+* sit in reset as in track, where every node has a DC path.
 
 Vsig    vin_source 0 dc 1.5 ac 1
 Rin     vin_source vin 100
@@ -33,7 +30,7 @@ Ibias   bias_supply ibias 10u
 Vphi1   phi1   0 {vdd}
 Vphi1n  phi1_n 0 0
 Vphi1e  phi1e  0 {vdd}
-Vphic   phic   0 {vdd}
+Vphic   phic   0 0
 Vphi2   phi2   0 0
 Vsel    sel    0 0
 

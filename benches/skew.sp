@@ -22,9 +22,7 @@ Vbias   bias_supply  0  {vdd}
 * ============================================================================
 * All four bottom-plate switches hang on one phi1e net, so in the schematic
 * the clock reaches them together and the skew is that of the signal paths.
-* The comparators are held in evaluation as in ratio.sp, since in reset the
-* tail of cmp_lo is held by leakage alone and the operating point does not
-* converge at fast_cold.
+* The comparators sit in reset as in track.
 
 Vsig    vin_source 0 dc 1.5 ac 1
 Rin     vin_source vin 100
@@ -32,7 +30,7 @@ Ibias   bias_supply ibias 10u
 Vphi1   phi1   0 {vdd}
 Vphi1n  phi1_n 0 0
 Vphi1e  phi1e  0 {vdd}
-Vphic   phic   0 {vdd}
+Vphic   phic   0 0
 Vphi2   phi2   0 0
 Vsel    sel    0 0
 

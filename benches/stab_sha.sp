@@ -7,6 +7,7 @@
 .include ../spice/bias.spice
 .include ../spice/tgate.spice
 .include ../spice/nswitch.spice
+.include ../spice/sumswitch.spice
 
 * ============================================================================
 * Supplies and references
@@ -39,7 +40,7 @@ Iprobe  0    drive dc 0 ac 0
 Ldc     hold summing 1e9
 XChold  hold 0 cap_cmim w=25.8u l=25.8u          $ 1 pF converter load
 XCwire  hold 0 cparasitic c=20f
-Xreset  hold summing reset 0 nswitch
+Xreset  hold summing reset 0 sumswitch
 XCsum   summing 0 cparasitic c=10f
 
 * ============================================================================
@@ -48,7 +49,7 @@ XCsum   summing 0 cparasitic c=10f
 
 XCs0    top0 bottom0 cap_cmim w=25.8u l=25.8u
 Xflip0  hold top0 phi2 phi2b vdd 0 tgate
-Xsum0   bottom0 summing phi2 0 nswitch
+Xsum0   bottom0 summing phi2 0 sumswitch
 Xtrack0 vcm top0 phi1 phi1b vdd 0 tgate
 Xbot0   bottom0 vcm phi1 0 nswitch
 
@@ -59,9 +60,9 @@ Xbot0   bottom0 vcm phi1 0 nswitch
 Xflip1  hold vcm 0 vdd vdd 0 tgate
 Xflip2  hold vcm 0 vdd vdd 0 tgate
 Xflip3  hold vcm 0 vdd vdd 0 tgate
-Xsum1   vcm summing 0 0 nswitch
-Xsum2   vcm summing 0 0 nswitch
-Xsum3   vcm summing 0 0 nswitch
+Xsum1   vcm summing 0 0 sumswitch
+Xsum2   vcm summing 0 0 sumswitch
+Xsum3   vcm summing 0 0 sumswitch
 
 * ============================================================================
 * Hold and reset

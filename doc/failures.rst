@@ -271,8 +271,12 @@ With the reset and the flip apart, the flip alone still stopped some runs,
 at phi2 in a run with fixed selects at reltol 1e-3 and at 19.03 us in a
 frontend run at fast_cold at reltol 1e-4. swdrv drove the flip switches
 with 0.3 ns edges, so the whole flip fell into one time step of a few
-nanoseconds. swdrv now turns the switches on over about 10 ns through
-long-channel devices and off within a nanosecond through short ones.
+nanoseconds. Long-channel devices in the NAND gave slow turn-on, but put
+about 100 fF of gate on phi2, and in the CI run of commit 0d2eb79 the flip
+still stopped sine93k at fast_cold at 9.03 us and two of 150 offset runs
+at typ, the latter with the trouble at phi2_n. swdrv now takes phi2 and
+sel on minimum gates and makes the slow edges in its drivers, so the flip
+switches turn on over about 15 ns and off within a nanosecond.
 
 5 Benches
 =========
@@ -416,6 +420,17 @@ at 1e-4. A whole frontend record of 21 periods at reltol 1e-3 also stopped
 once, at the start of track at 36.02 us, so the circuit is not yet free of
 such steps.
 
+5.11 AC benches back in reset
+-----------------------------
+
+The AC benches held the comparators in evaluation, because in reset the
+tail of the old cmp_lo had no DC path. With the new comparators held in
+evaluation, each latch sat decided in the operating point, which converged
+only through ngspice's transient fallback, and one of 150 ratio runs at
+fast_cold failed outright in the CI run of commit 0d2eb79. The comparators
+now sit in reset in ratio and skew, as in track, where every node has a DC
+path.
+
 6 Sampling and its judge
 ========================
 
@@ -446,3 +461,19 @@ injection is fixed near 1.9 mV ns, against 0.07 mV ns for both budgets.
 Closing the lag needs another sampling arrangement, for example a
 half-size dummy on the bottom plate or comparators that see the same RC
 as the sample. It is listed as open.
+
+6.3 Switch charge on the summing node
+-------------------------------------
+
+The frontend judge, once it held the hold against the selected channel's
+own sample, showed the flip and the S/H adding -6 to -9 mV at the output
+at fast_hot and -3 to -5 mV at slow_hot, and the sample on the ramp
+through the gain-8 threshold read -12.76 mV at fast_hot, -9.23 mV of it
+from the flip. The flip bottom switch and the S/H reset switch were the
+2 um NMOS of the bottom plate. The channel charge of the first stays on
+the floating summing node while it is on, and half that of the second
+lands there when it opens, each a few millivolts at the output. Both are
+now a switch of minimum width of their own, sumswitch. Their 8 kOhm puts a
+pole near 40 MHz with the S/H input, and the S/H phase margin at fast_hot
+fell from 73.6 to 68.4 deg. The nominal offset at fast_hot moved from
+-0.75 to -0.21 mV.

@@ -65,8 +65,9 @@ DRIVERS = [
     ("clkgen phi2_n",         5e-15,   0.3e-9, 0.3e-9, 2,       1),
     ("clkgen phir fall",      15e-15,  0.2e-9, 0.2e-9, 1,       1),   # S/H reset opens
     ("clkgen clk_sel",        15e-15,  0.5e-9, 0.3e-9, 1,       1),
-    ("swdrv on fall",         10e-15,  0.3e-9, 0.3e-9, 1,       1),   # flip switches off
-    ("swdrv on_n rise",       20e-15,  0.3e-9, 0.3e-9, 2,       1),
+    ("swdrv select_n",        5e-15,   0.3e-9, 0.3e-9, 2,       1),
+    ("swdrv on fall",         25e-15,  0.3e-9, 0.3e-9, 1,       1),   # flip switches off
+    ("swdrv on_n rise",       20e-15,  0.3e-9, 0.3e-9, 1,       1),
     ("lvl_up out and out_n",  20e-15,  0.3e-9, 0.3e-9, 1,       1),
 ]
 
@@ -134,12 +135,12 @@ for name, delay, ohms in RAMPS:
 # ============================================================================
 # The flip switches turn on, and the S/H reset closes, through long-channel
 # devices of minimum width. Each edge is the time to move its load by VDD/2
-# at the typical current of a fully-on device.
+# at the typical current of a fully-on device. on_n follows on through a
+# 4 um NMOS, whose gate the slow rise of on drives.
 
 SLOW_EDGES = [
     # name                    device  W um  L um  load
-    ("swdrv on_n fall",       "n",    0.5,  10.0, 20e-15),
-    ("swdrv on rise",         "p",    0.5,  10.0, 10e-15),
+    ("swdrv on rise",         "p",    0.5,  10.0, 25e-15),
     ("clkgen phir rise",      "p",    0.5,  6.0,  15e-15),
 ]
 

@@ -26,7 +26,7 @@ XSAMPLE bottom vcm_return phi1e vss               nswitch
 
 XDRIVE  phi2   sel    on     on_n   vdd    vss    swdrv
 XFLIPT  top    hold   on     on_n   vdd    vss    tgate
-XFLIPB  bottom sum    on     vss                  nswitch
+XFLIPB  bottom sum    on     vss                  sumswitch
 
 * ============================================================================
 * Overrange comparators

@@ -126,11 +126,21 @@ XMPR  phir       phi2       vdd       vdd sg13_hv_pmos w=0.5u l=6u     $ reset c
 * Wire loads
 * ============================================================================
 
-XCW1 late_ramp   vss cparasitic c=3f
-XCW2 track_ramp  vss cparasitic c=3f
-XCW3 phi1_ramp   vss cparasitic c=3f
-XCW4 select_ramp vss cparasitic c=3f
-XCW5 hold_ramp   vss cparasitic c=3f
-XCW6 phi1e_n     vss cparasitic c=3f
+XCW1  late_ramp   vss cparasitic c=3f
+XCW2  track_ramp  vss cparasitic c=3f
+XCW3  phi1_ramp   vss cparasitic c=3f
+XCW4  select_ramp vss cparasitic c=3f
+XCW5  hold_ramp   vss cparasitic c=3f
+XCW6  phi1e_n     vss cparasitic c=3f
+XCW7  late        vss cparasitic c=5f
+XCW8  late_n      vss cparasitic c=5f
+XCW9  track_on    vss cparasitic c=5f
+XCW10 sampled     vss cparasitic c=5f
+XCW11 phi1_late   vss cparasitic c=5f
+XCW12 phi1_mid    vss cparasitic c=5f
+XCW13 select_late vss cparasitic c=5f
+XCW14 select_n    vss cparasitic c=5f
+XCW15 hold_on     vss cparasitic c=10f   $ gate row of phi2_n and its wire
+XCW16 phi2_n      vss cparasitic c=10f
 
 .ends clkgen

@@ -6,7 +6,7 @@
 .subckt sha sum hold vcm reset bias vdd vss
 
 XAMP    vcm    sum    hold   bias   vdd    vss    opamp_sha
-XRESET  hold   sum    reset  vss                  nswitch
+XRESET  hold   sum    reset  vss                  sumswitch
 
 XCWS    sum    vss    cparasitic c=12f            $ summing node to four flip switches
 XCWH    hold   vss    cparasitic c=10f            $ output to four flip switches and the pin
