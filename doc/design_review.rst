@@ -225,21 +225,26 @@ that showed it.
        recovery read -5.96 mV at slow_hot.
      - high
      - An NMOS sink fed by a mirror of the replica current, with its gate
-       emptied by a resistor when the clamp lets go.
-     - Own row recovery at five corners, still open at slow_hot.
+       emptied by a resistor when the clamp lets go, and a follower from
+       the output that holds it near 0.27 V instead of 0.07 V at the lower
+       rail.
+     - Own row recovery at five corners, and at six crossed corners by
+       make crossed.
    * - C5
      - The offset budget had no systematic term. At fast_hot the gain stage
        gave -0.58 mV, bottom-plate sampling +0.76 mV and flip and S/H
        -1.00 mV input-referred, which only cancel.
      - medium
-     - Not made yet. Each term must be shown on its own and the mean shift
-       of the mismatch draws stated.
+     - In part. The flip bottom switch and the S/H reset switch are now of
+       minimum width (sumswitch), which moved the nominal offset at
+       fast_hot from -0.75 to -0.21 mV. Each term is still to be shown on
+       its own and the mean shift of the mismatch draws stated.
      - Row offset and the stretch row offset_stretch; listed as open.
    * - C6
      - At fast_cold an input of 1.05 FS/2 was held at 0.992 V with ovr = 0.
      - high
-     - The comparators were redesigned for C1 and C2. The case is judged
-       again by CI.
+     - The comparators were redesigned for C1 and C2, and a signoff sim
+       run of frontend at fast_cold then converted all 21 samples.
      - The 1.05 FS/2 sample of bench frontend at fast_cold.
    * - C7
      - The frontend judge took the delay from the gain-8 op-amp output, so

@@ -276,7 +276,13 @@ about 100 fF of gate on phi2, and in the CI run of commit 0d2eb79 the flip
 still stopped sine93k at fast_cold at 9.03 us and two of 150 offset runs
 at typ, the latter with the trouble at phi2_n. swdrv now takes phi2 and
 sel on minimum gates and makes the slow edges in its drivers, so the flip
-switches turn on over about 15 ns and off within a nanosecond.
+switches turn on over about 15 ns and off within a nanosecond. The nodes
+of the clock generator that carried only their device gates, a few fF,
+then stopped 23 of 150 offset runs at the flip in the CI run of commit
+8adb9b8, with the trouble at phi2 or phir. The offset bench takes clkgen
+without the wire loads of the top level, so every clkgen node now carries
+its estimated wire inside the cell, and the six failing runs that were
+tried again went through.
 
 5 Benches
 =========
@@ -417,8 +423,10 @@ moves about 1 pC through the floating summing node, so each time step of
 the flip may leave about reltol times that charge behind. At reltol 1e-4
 the same run moved by 0.012 mV against 1e-5, so every run is signed off
 at 1e-4. A whole frontend record of 21 periods at reltol 1e-3 also stopped
-once, at the start of track at 36.02 us, so the circuit is not yet free of
-such steps.
+once, at the start of track at 36.02 us. After the switch changes of
+sections 4.9 and 6.3 the four-period cut stopped at typ, at the flip at
+3.04 us, and at fast_cold, at the start of track at 2.01 us, so the circuit
+is not yet free of such steps at reltol 1e-3 and this stays open.
 
 5.11 AC benches back in reset
 -----------------------------

@@ -56,12 +56,54 @@ def rows(text, names):
         yield record
 
 
+# ============================================================================
+# Margin
+# ============================================================================
+# The distance from the nearer bound, in the row's unit, negative where the
+# row is missed. A two-sided row takes its least and greatest figures.
+
+def bounds(limit):
+    low = high = None
+    for part in limit.split(","):
+        words = part.split()
+        if len(words) != 3 or words[0] != "at" or words[1] not in ("least", "most"):
+            raise TableError(f"unreadable limit '{limit}'")
+        try:
+            value = float(words[2])
+        except ValueError:
+            raise TableError(f"unreadable limit '{limit}'") from None
+        if words[1] == "least":
+            low = value
+        else:
+            high = value
+    return low, high
+
+
+def margin(record):
+    if not record["Worst"]:
+        return None
+    low, high = bounds(record["Limit"])
+    try:
+        least = float(record.get("Least") or record["Worst"])
+        greatest = float(record.get("Greatest") or record["Worst"])
+    except ValueError:
+        raise TableError(f"unreadable figure in row '{record['Row']}'") from None
+    distances = []
+    if low is not None:
+        distances.append(least - low)
+    if high is not None:
+        distances.append(high - greatest)
+    return min(distances)
+
+
 def markdown(records, run):
     out = [f"Made by doc/results.py from the report of {run}.", "",
-           "| Row | Figure | Limit | Unit | Where | Status |",
-           "|---|---|---|---|---|---|"]
+           "| Row | Figure | Limit | Margin | Unit | Where | Status |",
+           "|---|---|---|---|---|---|---|"]
     for record in records:
-        out.append(f"| {record['Name']} | {record['Worst']} | {record['Limit']} | {record['Unit']} "
+        room = margin(record)
+        room = "" if room is None else f"{room:.4g}"
+        out.append(f"| {record['Name']} | {record['Worst']} | {record['Limit']} | {room} | {record['Unit']} "
                    f"| {record['Where']} | {record['Status']} |")
     return "\n".join(out)
 

@@ -71,8 +71,6 @@ XCWE    phi1e vss cparasitic c=20f    $ one net to all four bottom-plate switche
 XCWC    phic  vss cparasitic c=25f    $ eight comparator clocks
 XCWT1   phi1  vss cparasitic c=20f
 XCWT2   phi1_n vss cparasitic c=20f
-XCWR    phir   vss cparasitic c=10f    $ S/H reset switch
-XCWP    phi2   vss cparasitic c=25f    $ four switch drivers
 XCWH    high  vss cparasitic c=10f
 XCWL    low   vss cparasitic c=10f
 
