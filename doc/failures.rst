@@ -439,6 +439,17 @@ fast_cold failed outright in the CI run of commit 0d2eb79. The comparators
 now sit in reset in ratio and skew, as in track, where every node has a DC
 path.
 
+5.12 sine93k at typ stopped in hold
+-----------------------------------
+
+In the CI runs of commits 8adb9b8 and 5faf3bf the sine93k run at typ
+stopped on a time step too small at 31.87 us, with the cause unrecorded,
+at exactly the same point in both. That is 872 ns into a hold, with no
+clock edge near, while the -6 dBFS input brings the gain-8 stage up from
+its lower clamp. The other four corners ran through, and the same run had
+run through in the CI run of commit 0d2eb79. It is not yet traced, and the
+rows of that bench stand on signoff/pending until it is.
+
 6 Sampling and its judge
 ========================
 

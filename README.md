@@ -40,62 +40,86 @@ The table lists the pins of the top level, spice/kinrange.spice. Each clock peri
 
 ## 2 Results
 
-The table gives every row of the specification and the project's own rows with the worst figure of the CI run of commit 70b4f73 on a clean clone, its corner and its status. All figures come from the schematic, simulated with the kit's devices and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and signoff/pending lists each row that is not met yet with its reason. That run ended SIGNOFF FAIL on one row, settling, whose run at fast_cold stopped on a time step too small (doc/failures.rst, section 5.9).
+The table gives every row of the specification and the project's own rows with the worst figure of the CI run of commit 5faf3bf on a clean clone, its corner, its margin to the nearer limit in the row's unit, and its status. All figures come from the schematic, simulated with the kit's devices and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and signoff/pending lists each row that is not met yet with its reason. That run ended SIGNOFF FAIL, because the three rows of the stopped sine93k run were not yet on signoff/pending. The next commit added them and changed no circuit, bench or option, but it has not had a full CI run of its own.
 
-Made by doc/results.py from the report of the CI run of commit 70b4f73 on a clean clone, 2026-12-21.
+Made by doc/results.py from the report of the CI run of commit 5faf3bf on a clean clone, 2026-12-21.
 
-| Row | Figure | Limit | Unit | Where | Status |
-|---|---|---|---|---|---|
-| function_typ | 0 | at most 0 | samples | typ | met on the schematic |
-| function | 1 | at most 0 | samples | slow_hot | missed on the schematic |
-| held_peak | 0.96081 | at most 1 | FS/2 | slow_hot | met on the schematic |
-| held_floor | 0.4821 | at least 0.45 | FS/2 | slow_hot | met on the schematic |
-| gain_ratio | -0.44263 | at least -0.5, at most 0.5 | % | slow_hot, 3sigma of 30 samples | met on the schematic |
-| offset | -3.6913 | at least -4, at most 4 | mV | fast_hot, 3sigma of 30 samples | met on the schematic |
-| settling |  | at most 0.05 | % |  | not measured |
-| skew | 0.071843 | at most 1 | ns | slow_hot | met on the schematic |
-| noise | 87.084 | at most 100 | uV rms | fast_cold temp=125 | met on the schematic |
-| supply_current | 0.74438 | at most 1.6 | mA | typ | met on the schematic |
-| gain_stage_stability | 63.3 | at least 45 | deg | fast_cold | met on the schematic |
-| sha_stability | 73.572 | at least 45 | deg | fast_hot | met on the schematic |
-| model_agreement |  | at most 2 | mV |  | not measured |
-| snr |  | at least 55 | dB |  | not measured (stretch) |
-| offset_stretch | -3.6913 | at least -2, at most 2 | mV | fast_hot, 3sigma of 30 samples | missed on the schematic (stretch) |
-| logic_bench |  | at most 0 | checks |  | not measured |
-| logic_reset |  | at most 0 | outputs |  | not measured |
-| flow_violations |  | at most 0 | violations |  | not measured |
-| flow_setup_slack |  | at least 0 | ns |  | not measured |
-| flow_hold_slack |  | at least 0 | ns |  | not measured |
-| recovery | 5.9564 | at most 2 | mV | slow_hot | missed on the schematic |
-| hold_drift | 0.00064076 | at most 0.5 | mV | fast_hot | met on the schematic |
+| Row | Figure | Limit | Margin | Unit | Where | Status |
+|---|---|---|---|---|---|---|
+| function_typ | 0 | at most 0 | 0 | samples | typ | met on the schematic |
+| function | 0 | at most 0 | 0 | samples | typ | met on the schematic |
+| held_peak |  | at most 1 |  | FS/2 |  | not measured |
+| held_floor |  | at least 0.45 |  | FS/2 |  | not measured |
+| gain_ratio | -0.44347 | at least -0.5, at most 0.5 | 0.05653 | % | slow_hot, 3sigma of 30 samples | met on the schematic |
+| offset | -2.275 | at least -4, at most 4 | 1.725 | mV | slow_hot, 3sigma of 30 samples | met on the schematic |
+| settling | 5.7625e-05 | at most 0.05 | 0.04994 | % | fast_hot | met on the schematic |
+| skew | 0.071845 | at most 1 | 0.9282 | ns | slow_hot | met on the schematic |
+| noise | 87.625 | at most 100 | 12.38 | uV rms | fast_cold temp=125 | met on the schematic |
+| supply_current | 0.80846 | at most 1.6 | 0.7915 | mA | typ | met on the schematic |
+| gain_stage_stability | 63.715 | at least 45 | 18.72 | deg | fast_cold | met on the schematic |
+| sha_stability | 68.381 | at least 45 | 23.38 | deg | fast_hot | met on the schematic |
+| model_agreement |  | at most 2 |  | mV |  | not measured |
+| snr |  | at least 55 |  | dB |  | not measured (stretch) |
+| offset_stretch | -2.275 | at least -2, at most 2 | -0.275 | mV | slow_hot, 3sigma of 30 samples | missed on the schematic (stretch) |
+| logic_bench |  | at most 0 |  | checks |  | not measured |
+| logic_reset |  | at most 0 |  | outputs |  | not measured |
+| flow_violations |  | at most 0 |  | violations |  | not measured |
+| flow_setup_slack |  | at least 0 |  | ns |  | not measured |
+| flow_hold_slack |  | at least 0 |  | ns |  | not measured |
+| recovery | 0.8798 | at most 2 | 1.12 | mV | slow_hot | met on the schematic |
+| hold_drift |  | at most 0.5 |  | mV |  | not measured |
+| reset_hold | 0.43319 | at least 0 | 0.4332 | V | slow_cold | met on the schematic |
+| reset_marks | 0 | at most 0 | 0 | samples | typ | met on the schematic |
 
-The settle bench was mended in commit 5d30613. A signoff sim run of settle on that commit finished at all five corners, with a worst settling error of 0.00015 % at fast_hot. The full CI has not been run on that commit.
+The frontend bench converted all 21 samples at every corner in that run. Its worst sample was the one on the ramp through the gain-8 threshold at fast_hot, held 8.49 mV from its ideal against the 10 mV allowed. The hold carries a systematic error from the flip and the S/H of -2 to -5 mV at the output, which the post script prints beside each sample (doc/failures.rst, section 6.3). The sine93k run at typ stopped on a time step too small at 31.87 us, in hold, so held_peak, held_floor and hold_drift have no figure at typ and stand on signoff/pending (doc/failures.rst, section 5.12). At the other four corners they reach 0.959 FS/2 and 0.485 FS/2 at slow_hot and 0.0069 mV at fast_hot. The offset row, -2.28 mV at 3 sigma at slow_hot, misses its stretch figure of 2 mV there and meets it at typ.
 
-The frontend bench converts all 21 samples at typ and slow_cold in that run and misses one at each other corner, as the next table shows. The figures are read from the post script's log of each corner.
+The block benches also ran once at six crossings of transistors against passives, supply and temperature (sweeps/crossed.toml, `make crossed`), in signoff sim runs on the schematic of the circuits of commit 0d2eb79, before the switch and wire-load changes of commits 8adb9b8 and 5faf3bf. Every row was met at every crossing. The next table gives the worst figure of each row there.
 
-| Corner | Bad samples | Sample missed |
+| Row | Worst figure | Crossing |
 |---|---|---|
-| typ | 0 | |
-| slow_cold | 0 | |
-| slow_hot | 1 | The sample on the ramp through the gain-8 threshold, held 25.8 mV low |
-| fast_cold | 1 | +1.05 FS/2, held at 0.992 V above vcm with ovr = 0 |
-| fast_hot | 1 | The sample on the ramp through the gain-8 threshold, held 12.6 mV low |
+| gain_stage_stability | 64.9 deg | ss_bcs_cold |
+| sha_stability | 72.2 deg | ff_bcs_hot_low |
+| skew | 0.082 ns | ff_wcs_hot_low |
+| gain_ratio, nominal | -1.7e-5 % | ff_bcs_hot_low |
+| offset, nominal | -0.75 mV | ff_bcs_hot_low |
+| noise at 125 C | 84.6 uV | ff_bcs_hot_low |
+| recovery | 0.65 mV | ff_bcs_hot_low |
 
-The AC benches ratio and skew now hold DC supplies and keep the comparators in evaluation, so their operating point converges at fast_cold (doc/failures.rst, section 5.6). The offset bench ran all 150 mismatch runs, with a worst of -3.69 mV at 3 sigma at fast_hot. The planted fault, a swapped input pair of every low-threshold comparator, is listed under section 4.
+At ff_wcs_hot_low the floor of the gain stage's lower clamp rises to 0.324 V, so at 0.3 V, the bottom of the swing, the loop gain of the stage falls to 19 dB. In-range samples end at vcm - 0.97 V, and from 0.35 V up the gain is normal (doc/failures.rst, section 1.7).
 
 ## 3 Simulation time
 
-The first whole-circuit transient at typical, a signoff sim run of frontend on the schematic with a pulse clock and no step ceiling, took 945 CPU-s for 31 us, or 61 CPU-s per simulated 2 us period, against the budget of 6 CPU-s. It then stopped on a time step too small. A step ceiling of 0.5 ns kept every later run going at about 145 CPU-s per period, and the CI run of commit f4cd71f took 11365 s, more than the 7200 s that CI is given.
+Every run is signed off at reltol 1e-4 with the KLU solver, and ngspice's other tolerances stay at their defaults (signoff/kinrange.toml). At that reltol a settle run at typ held its two samples within 0.005 mV and 0.007 mV of a run at 1e-5, under the 0.05 mV that the held value allows for the solver, while at 1e-3 one sample moved by 0.53 mV (doc/failures.rst, section 5.10). These were signoff sim runs of settle on the working tree just before commit 8adb9b8, which, with commit 5faf3bf, then added only wire loads on clock nodes.
 
-The whole-circuit benches now take a pwl clock, trtol = 2 and tighter absolute tolerances, with no step ceiling (doc/failures.rst, sections 5.5 and 5.8). In the CI run of commit 70b4f73, with eight runs sharing eight cores, sine93k took 2482 s to 2957 s for 80 us at the five corners and frontend 1311 s to 1564 s for 42 us. That is 62 to 74 s of wall time per period, so the budget of 6 CPU-s per period is still missed by a factor of about 11. Most of the time goes to the tens of nanoseconds after each clock edge, where the comparators, the clock generator and the controller's bridges switch.
+The table gives the cost of the whole-circuit transients in the CI run of commit 5faf3bf, read from ngspice's rusage in each run's log, with about eight runs sharing eight cores.
 
-The CI run of commit 70b4f73 on a clean clone took 6082 s, or 101 minutes, on eight cores, against the 7200 s that CI is given and the 30 minutes it aims at. Its spec check took 4782 s. The frontend runs came first, and sine93k at the two fast corners could start only once they had freed their cores. The planted fault then ran frontend at typical once more, alone, in 1228 s. The supply run was the last to finish in that spec check, and commit 5e8bb0f halved it.
+| Bench | Corner | Periods | CPU-s | CPU-s per period | Newton iterations per accepted point |
+|---|---|---|---|---|---|
+| frontend | typ | 21 | 827 | 39.4 | 4.96 |
+| frontend | slow_cold | 21 | 827 | 39.4 | 4.97 |
+| frontend | slow_hot | 21 | 757 | 36.1 | 4.93 |
+| frontend | fast_cold | 21 | 856 | 40.8 | 4.98 |
+| frontend | fast_hot | 21 | 775 | 36.9 | 4.91 |
+| sine93k | typ | 40 | stopped at 31.87 us | | |
+| sine93k | slow_cold | 40 | 1462 | 36.5 | 5.08 |
+| sine93k | slow_hot | 40 | 1331 | 33.3 | 5.04 |
+| sine93k | fast_cold | 40 | 1440 | 36.0 | 5.07 |
+| sine93k | fast_hot | 40 | 1269 | 31.7 | 5.01 |
+
+The budget of 20 CPU-s per period and 4 iterations per accepted point is missed by about a factor of two, and signoff/pending lists it (sim-time). About a quarter of the attempted time points are rejected, most of them in the 30 ns after each clock edge. At the default reltol of 1e-3 a four-period cut of frontend cost 15.8 to 23 CPU-s per period and ran through at all five corners on commit 0d2eb79, but on commit 8adb9b8 it stopped at typ and at fast_cold, so the circuit does not yet carry convergence at that tolerance on its own (signoff/pending, convergence). Those were signoff sim runs with the frontend deck cut to 8 us.
+
+The CI run of commit 5faf3bf on a clean clone took 2941 s, or 49 minutes, on eight cores, against the 7200 s that CI is given, the 45 minutes it may take and the 30 it aims at. Its spec check took 2172 s and the planted faults 696 s. The critical path is sine93k, 40 periods at each corner, and the 150 mismatch runs of offset. The CI run of commit 70b4f73 had taken 6082 s.
 
 ## 4 Sign-off
 
-kinrange needs the `signoff` command, which judges what the project builds: it runs the benches at every corner and mismatch sample, holds each figure to the locked limits in signoff/kinrange.limits.toml, and plants the faults listed in signoff/kinrange.toml. Only SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending with its reason. The CI run of commit 70b4f73 ended SIGNOFF FAIL on the settling row alone, and no later commit has had a full CI run, so kinrange is not signed off.
+kinrange needs the `signoff` command, which judges what the project builds: it runs the benches at every corner and mismatch sample, holds each figure to the locked limits in signoff/kinrange.limits.toml, and plants the faults listed in signoff/kinrange.toml. Only SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending with its reason. The CI run of commit 5faf3bf ended SIGNOFF FAIL, because the three rows of the stopped sine93k run were not yet on signoff/pending. The next commit added them and changed no circuit, bench or option, but it has not had a full CI run of its own, so kinrange is not signed off.
 
-The planted fault, a swapped input pair of every low-threshold comparator (tests/faults/swapped_low_comparator.patch), was caught in the CI run of commit 70b4f73, with function_typ at 20 bad samples of 21.
+The table gives the planted faults and what caught them in that run.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| swapped_low_comparator | every cmp_lo wired with its inputs swapped, as cmp_hi is | function_typ, 20 bad samples of 21 at typ |
+| gated_reset_select | the gain-1 select and ovr gated by the valid flip-flop like the other selects | reset_marks, 2 bad marks at every corner |
 
 ## 5 Building and checking
 
@@ -108,6 +132,7 @@ The table lists the make targets. Each one installs the Python packages it uses 
 | `make demo` | Runs the whole front end at typical on the 93 kHz record and prints each held sample and exponent |
 | `make unit` | Runs the unit tests of the measurement scripts in post/ and of doc/results.py |
 | `make test` | The check that CI runs: `make`, the unit tests, `signoff run signoff/kinrange.toml`, then the open items |
+| `make crossed` | Runs the block benches at the six crossed corners of sweeps/crossed.toml, outside CI |
 
 `.ci/run` installs the Debian packages it needs where they are missing and runs `make test`. The tools of the machine image (ngspice 45, Icarus Verilog 13, the IHP SG13G2 PDK under PDK_ROOT and signoff) are taken as installed.
 
@@ -124,4 +149,5 @@ The repository holds the following.
 | post/ | Measurement scripts that turn bench records into figures |
 | tests/ | Unit tests of the measurement scripts, their cases, and the planted faults |
 | signoff/ | The locked limits, the project's configuration and the open items |
-| doc/ | The design review of the plan, the log of design failures and the generator of the results table |
+| sweeps/ | The configuration of the crossed corners, run outside CI |
+| doc/ | The design review, the log of design failures and the generator of the results table |
