@@ -106,7 +106,7 @@ The table gives the cost of the whole-circuit transients in the CI run of commit
 | sine93k | fast_cold | 40 | 1440 | 36.0 | 5.07 |
 | sine93k | fast_hot | 40 | 1269 | 31.7 | 5.01 |
 
-The budget of 20 CPU-s per period and 4 iterations per accepted point is missed by about a factor of two, and signoff/pending lists it (sim-time). About a quarter of the attempted time points are rejected, and in a four-period cut at typ four fifths of the accepted ones fell within 60 ns of a clock edge. At the default reltol of 1e-3 a four-period cut of frontend cost 15.8 to 23 CPU-s per period and ran through at all five corners on commit 0d2eb79, but on commit 8adb9b8 it stopped at typ and at fast_cold, so the circuit does not yet carry convergence at that tolerance on its own (signoff/pending, convergence). Those were signoff sim runs with the frontend deck cut to 8 us.
+The budget of 20 CPU-s per period and 4 iterations per accepted point is missed by about a factor of two, and signoff/pending lists it (sim-time). About a quarter of the attempted time points are rejected, and in plain ngspice runs of a four-period frontend cut at typ, on the first cut and on an intermediate design, four fifths of the accepted ones fell within 60 ns of a clock edge. At the default reltol of 1e-3 a four-period cut of frontend cost 15.8 to 23 CPU-s per period and ran through at all five corners on commit 0d2eb79, but on commit 8adb9b8 it stopped at typ and at fast_cold, so the circuit does not yet carry convergence at that tolerance on its own (signoff/pending, convergence). Those were signoff sim runs with the frontend deck cut to 8 us.
 
 The CI run of commit 5faf3bf on a clean clone took 2941 s, or 49 minutes, on eight cores, against the 7200 s that CI is given, the 45 minutes it may take and the 30 it aims at. Its spec check took 2172 s and the planted faults 696 s. The critical path is sine93k, 40 periods at each corner, and the 150 mismatch runs of offset. The CI run of commit 70b4f73 had taken 6082 s.
 
