@@ -7,7 +7,10 @@
 * Each delay is an rppd resistor that discharges a cap_cmim ramp node
 * through a 1 um NMOS, read by a minimum inverter. Only the rising edge of
 * the trigger is delayed. Its falling edge resets the ramp through a 2 um
-* PMOS within a nanosecond. Sizes are from gmid/size_clkgen.py.
+* PMOS within a nanosecond. Sizes are from gmid/size_clkgen.py. Each
+* series stack holds its middle node at a rail through a minimum device
+* while its lower device is off, because a floating middle node let Newton
+* diverge in a long time step.
 
 * ============================================================================
 * Hold end, clk rising edge delayed 8.5 ns
@@ -48,6 +51,7 @@ XMPT2 track_on   track_ramp vdd vdd sg13_hv_pmos w=1u   l=0.4u
 
 XMNE1 phi1e_n    clk        phi1e_tail vss sg13_hv_nmos w=0.5u l=0.45u  $ stack of two, relaxed edge
 XMNE2 phi1e_tail track_on   vss        vss sg13_hv_nmos w=0.5u l=0.45u
+XMPE4 phi1e_tail track_on   vdd        vdd sg13_hv_pmos w=0.5u l=0.4u   $ stack node high while track_on is low
 XMPE1 phi1e_n    clk        vdd        vdd sg13_hv_pmos w=2u   l=0.4u   $ sampling edge, 12 fF in 0.1 ns
 XMPE2 phi1e_n    track_on   vdd        vdd sg13_hv_pmos w=2u   l=0.4u
 XMNE3 phi1e      phi1e_n    vss        vss sg13_hv_nmos w=2u   l=0.45u  $ sampling edge, 40 fF in 0.1 ns
@@ -56,6 +60,7 @@ XMNC1 phic       phi1e      vss        vss sg13_hv_nmos w=1u   l=0.45u
 XMNC2 phic       clk        vss        vss sg13_hv_nmos w=1u   l=0.45u  $ resets the comparators at the converter's sample
 XMPC1 phic       phi1e      phic_top   vdd sg13_hv_pmos w=12u  l=0.4u   $ firing edge, 80 fF in 0.2 ns through two in series
 XMPC2 phic_top   clk        vdd        vdd sg13_hv_pmos w=12u  l=0.4u
+XMNC3 phic_top   clk        vss        vss sg13_hv_nmos w=0.5u l=0.45u  $ stack node low while clk is high
 XMNF1 sampled    phi1e      vss        vss sg13_hv_nmos w=0.5u l=0.45u
 XMPF1 sampled    phi1e      vdd        vdd sg13_hv_pmos w=0.5u l=0.4u   $ 10 fF of ramp switches
 
@@ -105,6 +110,7 @@ XMNH2 hold_on    hold_ramp  vss vss sg13_hv_nmos w=0.5u l=0.45u  $ minimum load 
 XMPH2 hold_on    hold_ramp  vdd vdd sg13_hv_pmos w=1u   l=0.4u
 XMNH3 phi2_n     hold_on    phi2_tail vss sg13_hv_nmos w=0.5u l=0.45u  $ stack of two
 XMNH4 phi2_tail  late_n     vss       vss sg13_hv_nmos w=0.5u l=0.45u
+XMPH6 phi2_tail  late_n     vdd       vdd sg13_hv_pmos w=0.5u l=0.4u   $ stack node high while late_n is low
 XMPH3 phi2_n     hold_on    vdd       vdd sg13_hv_pmos w=0.5u l=0.4u
 XMPH4 phi2_n     late_n     vdd       vdd sg13_hv_pmos w=0.5u l=0.4u
 XMNH5 phi2       phi2_n     vss       vss sg13_hv_nmos w=0.5u l=0.45u  $ four switch drivers, 30 fF

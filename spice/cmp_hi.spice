@@ -31,6 +31,12 @@ XMK  tail      vdd       vss       vss sg13_hv_nmos w=0.15u l=8u    ng=1   $ kee
 * The comparator stays in evaluation until phi2, past the register clock,
 * so the decided latch holds the flag with no SR latch behind it. Decided,
 * every node sits at a rail through a conducting device.
+*
+* ME links the drains weakly. Without it, a core decided with inp below the
+* pair's threshold left drain_p floating at its reset level, and a gain-stage
+* output rising out of its lower clamp in the same phase emptied it within
+* 90 ns. One such fall stopped sine93k at typ on a time step too small. ME
+* empties the losing drain within 20 ns of the decision.
 
 XM1  drain_p   inp       tail      vss sg13_hv_nmos w=24u   l=1u    ng=4   $ 24 um2: 2.0 mV pair offset at 1 sigma
 XM2  drain_n   threshold tail      vss sg13_hv_nmos w=24u   l=1u    ng=4
@@ -42,6 +48,7 @@ XM7  latch_p   clk       vdd       vdd sg13_hv_pmos w=1u    l=0.4u  ng=1   $ res
 XM8  latch_n   clk       vdd       vdd sg13_hv_pmos w=1u    l=0.4u  ng=1
 XM9  drain_p   clk       vdd       vdd sg13_hv_pmos w=0.5u  l=0.4u  ng=1   $ clears the drains so no decision is remembered
 XM10 drain_n   clk       vdd       vdd sg13_hv_pmos w=0.5u  l=0.4u  ng=1
+XME  drain_p   vdd       drain_n   vss sg13_hv_nmos w=0.15u l=8u    ng=1   $ 110 kOhm: trip point moves 0.05 mV
 
 * ============================================================================
 * Output

@@ -37,6 +37,10 @@ XMK  tail        vss       vdd         vdd sg13_hv_pmos w=0.3u l=8u    ng=1   $ 
 * The comparator stays in evaluation until phi2, past the register clock,
 * so the decided latch holds the flag with no SR latch behind it. Decided,
 * every node sits at a rail through a conducting device.
+*
+* ME links the drains weakly, as in cmp_hi. Without it, a core decided with
+* inn above the pair's conduction point left drain_n floating at vss until
+* a gain-stage output falling out of its upper clamp filled it.
 
 XM1  drain_p     threshold tail        vdd sg13_hv_pmos w=16u  l=1u    ng=4   $ 16 um2: 1.6 mV pair offset at 1 sigma
 XM2  drain_n     inn       tail        vdd sg13_hv_pmos w=16u  l=1u    ng=4
@@ -48,6 +52,7 @@ XM7  latch_p     clk_bar   vss         vss sg13_hv_nmos w=0.5u l=0.45u ng=1   $ 
 XM8  latch_n     clk_bar   vss         vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 XM9  drain_p     clk_bar   vss         vss sg13_hv_nmos w=0.3u l=0.45u ng=1   $ clears the drains so no decision is remembered
 XM10 drain_n     clk_bar   vss         vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+XME  drain_p     vss       drain_n     vdd sg13_hv_pmos w=0.3u l=8u    ng=1   $ 260 kOhm: trip point moves 0.4 mV
 
 * ============================================================================
 * Output

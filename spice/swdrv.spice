@@ -7,9 +7,12 @@
 * ============================================================================
 * Gate
 * ============================================================================
+* XMP5 holds the stack node high while sel is low, so no node floats in
+* the three unselected channels.
 
 XMN1 select_n phi2 stack    vss sg13_hv_nmos w=0.5u l=0.45u  $ minimum load on phi2 and sel
 XMN2 stack    sel  vss      vss sg13_hv_nmos w=0.5u l=0.45u
+XMP5 stack    sel  vdd      vdd sg13_hv_pmos w=0.5u l=0.4u   $ stack node high while sel is low
 XMP1 select_n phi2 vdd      vdd sg13_hv_pmos w=0.5u l=0.4u
 XMP2 select_n sel  vdd      vdd sg13_hv_pmos w=0.5u l=0.4u
 

@@ -1,0 +1,2 @@
+* deck
+tran 20n 8u uic
