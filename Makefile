@@ -9,9 +9,9 @@ GMID    := build/gmid
 TABLES  := $(GMID)/sg13_hv_nmos_tt_27C.pkl $(GMID)/sg13_hv_pmos_tt_27C.pkl
 JOBS    ?= $(shell nproc)
 
-.PHONY: all venv gmid size rtl demo test unit signoff crossed clean
+.PHONY: all venv gmid size rtl layout plot demo test unit signoff crossed clean
 
-all: venv gmid rtl
+all: venv gmid rtl layout
 
 # ============================================================================
 # Python environment
@@ -47,6 +47,20 @@ build/expctl.vvp: rtl/expctl.sv
 	iverilog -g2012 -o $@ $<
 
 # ============================================================================
+# Matched array
+# ============================================================================
+
+layout: build/gds/array.gds
+
+build/gds/array.gds: layout/array.py $(VENV)/.done
+	$(PY) layout/array.py --out $@
+
+plot: doc/array_layout.png
+
+doc/array_layout.png: layout/plot.py build/gds/array.gds
+	$(PY) layout/plot.py build/gds/array.gds --out $@
+
+# ============================================================================
 # Checks
 # ============================================================================
 
@@ -56,6 +70,7 @@ unit: venv
 # signoff/pending is printed whatever the verdict, so every open item shows
 signoff: all
 	@status=0; signoff run signoff/kinrange.toml || status=$$?; \
+	signoff run signoff/array.toml || status=$$?; \
 	echo "== open items (signoff/pending)"; cat signoff/pending; exit $$status
 
 test: unit signoff

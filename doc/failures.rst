@@ -183,6 +183,35 @@ That error was still 0.57 % through 10 Ohm in the first whole-circuit run
 (held values up to 8.5 mV low at 0.76 V), so the pin is specified for a
 source of 1 Ohm or less and the benches drive it so.
 
+3.3 Divider links over budget
+-----------------------------
+
+The first drawing of the array sensed inn at the R1 end of the link
+between R2 and R1, so R2 carried fourteen and a half links and R1 only one
+and a half, and the R2 links were the longer ones. Divider 0 then read
++0.073 % of gain from its link resistance against the budget of 0.05 %.
+inn is now sensed at the middle of that link, so every unit carries one
+link, and the script prints each divider's link resistance from its own
+coordinates.
+
+3.4 Crosstalk between interleaved dividers
+------------------------------------------
+
+The four feedback dividers were first interleaved unit by unit about one
+shared centroid, as the plan drew them. Their link tracks ran side by side
+and their stubs crossed the tracks of other dividers, so each link of the
+gain-1 divider coupled about 4 fF to dividers carrying two to eight times
+its signal, and the inn sense tracks of neighbouring channels 21 fF. Such
+crosstalk acts on a divider as a gain and phase error. With the extracted
+array the skew bench read 6.3 ns at typ against 0.067 ns on the schematic,
+and the same delay appeared with ideal op-amps closing the extracted
+array. Shield rows between tracks of different dividers brought it to
+2.2 ns, and the remaining coupling came from the crossings themselves. Each
+divider is now a common-centroid block of its own between dummies and
+shield lines, so a linear gradient still moves no gain, and the array's
+own row array_skew holds the delays of the four dividers closed by ideal
+op-amps.
+
 4 Clocks and controller
 =======================
 
@@ -283,6 +312,21 @@ then stopped 23 of 150 offset runs at the flip in the CI run of commit
 without the wire loads of the top level, so every clkgen node now carries
 its estimated wire inside the cell, and the six failing runs that were
 tried again went through.
+
+4.10 Floating middle nodes of series stacks
+------------------------------------------
+
+The NAND and NOR gates of clkgen and swdrv left the node between their two
+series devices without any DC path whenever both were off, which is most
+of each period for three of the four swdrv gates. With only junction
+capacitance on it, such a node made the Newton matrix nearly singular in a
+long time step, and at reltol 1e-3 a four-period frontend cut at typ
+stopped on a time step too small at 3.04 us, where the hold ramp fires
+phi2. With 1 MOhm or 10 MOhm from each of these nodes to a rail the same
+run went through, and so it does now that each stack has a minimum device
+that holds its middle node at the rail while the lower series device is
+off. The gate's output and timing are unchanged and no static current
+flows.
 
 5 Benches
 =========
@@ -443,12 +487,54 @@ path.
 -----------------------------------
 
 In the CI runs of commits 8adb9b8 and 5faf3bf the sine93k run at typ
-stopped on a time step too small at 31.87 us, with the cause unrecorded,
-at exactly the same point in both. That is 872 ns into a hold, with no
-clock edge near, while the -6 dBFS input brings the gain-8 stage up from
-its lower clamp. The other four corners ran through, and the same run had
-run through in the CI run of commit 0d2eb79. It is not yet traced, and the
-rows of that bench stand on signoff/pending until it is.
+stopped on a time step too small at 31.87 us, with the cause unrecorded.
+The collapse was on drain_p of cmp_hi in channel 0. That core had decided
+low at the sampling edge with out0 at 0.24 V in the lower clamp, below the
+threshold of its input device M1. M1, M3 and the drain reset M9 were then
+all off, and drain_p floated at its reset level of 3.0 V. From 31.78 us the
+-6 dBFS input brought out0 up from the clamp, and the subthreshold current
+of M1 emptied the 18 fF node within 90 ns. The last accepted step of 8.4 ns
+took drain_p from 1.02 V to 0.31 V at 1.6 uA, and Newton diverged on the
+next one. The next largest change in that step was 18 mV, on out0 itself.
+
+The stop itself was chance. A copy with the 100 Ohm input resistor changed
+by 0.01 % ran through, with the same 0.71 V step followed by steps of about
+1 ns. Before 31.87 us the failing run had passed eight such falls of a
+floating drain, four in cmp_hi and four mirrored in cmp_lo, with steps of
+0.36 to 0.84 V. Section 2.7 holds for a decided core only while both inputs
+sit inside the pair's conduction range.
+
+Each comparator now has a long-channel device ME between its drains. It is
+an NMOS with its gate at vdd in cmp_hi and a PMOS with its gate at vss in
+cmp_lo. It empties the losing drain within 30 ns of the decision, so the
+step runs at its 20 ns ceiling while out0 leaves the clamp. Run by hand on
+the netlist of the CI run of commit 5faf3bf with ME added, sine93k at typ
+ran through at 41.7 CPU-s a period, against 41.2 for the copy with the
+changed input resistor, with equal exp and ovr on all 40 samples and held
+values within 0.1 mV. At slow_hot it also ran through with the same exp and ovr as
+before. In a standalone test ME moved the trip point by 0.05 mV in cmp_hi
+and 0.4 mV in cmp_lo.
+
+5.13 Stops at reltol 1e-3 at fast_cold
+--------------------------------------
+
+With the stack nodes of section 4.10 held, the four-period frontend cut at
+reltol 1e-3 ran through at typ, at 20 CPU-s a period, and a settle run at
+typ at 1e-3 held its samples within 0.024 mV of a run at 1e-4, since the
+flip now moves far less charge through the summing node than in section
+5.10. At fast_cold the cut still stopped at 5.034 us, where the hold ramp
+fires phi2, phir opens the S/H reset and the flip switches start to turn
+on. The solver had taken a 2.9 ns step on the ramp, the next longer step
+failed, and KLU then reported the whole matrix singular, so a device
+evaluation had returned NaN. With 10 MOhm from every node to ground the
+cut went through, and with 1 GOhm it stopped at the next flip, at
+7.035 us. With 10 MOhm only on the nodes of clkgen and the switch drivers,
+or only on those of the channel and S/H wiring, it went through, and with
+10 MOhm only on the comparators and op-amps it stopped at 2.015 us, where
+phir closes the reset. No single node was found. Between phir falling and
+the flip switches conducting, about 13 ns, the S/H runs open loop with a
+floating summing node, and both stop points lie at the edges of that
+window. Signing off stays at reltol 1e-4 until the window is closed.
 
 6 Sampling and its judge
 ========================

@@ -160,24 +160,4 @@ XCS1 top1 bottom1 cap_cmim w=25.8u l=25.8u
 XCS2 top2 bottom2 cap_cmim w=25.8u l=25.8u
 XCS3 top3 bottom3 cap_cmim w=25.8u l=25.8u
 
-* ============================================================================
-* Wire loads
-* ============================================================================
-
-XCW0 n0   vss cparasitic c=10f    $ ladder nodes: about 150 um of Metal2
-XCW1 n1   vss cparasitic c=10f
-XCW2 n2   vss cparasitic c=10f
-XCW3 inp3 vss cparasitic c=10f
-XCP0 inp0 vss cparasitic c=8f     $ tap to op-amp input
-XCP1 inp1 vss cparasitic c=8f
-XCP2 inp2 vss cparasitic c=8f
-XCT0 top0 vss cparasitic c=6f     $ top plates to the switches
-XCT1 top1 vss cparasitic c=6f
-XCT2 top2 vss cparasitic c=6f
-XCT3 top3 vss cparasitic c=6f
-XCB0 bottom0 vss cparasitic c=6f
-XCB1 bottom1 vss cparasitic c=6f
-XCB2 bottom2 vss cparasitic c=6f
-XCB3 bottom3 vss cparasitic c=6f
-
 .ends array
