@@ -197,11 +197,13 @@ that showed it.
      - high
      - Comparators with a defined state in both phases, the S/H in closed
        loop until the flip, the comparator reset moved off the flip to the
-       rising clk edge, and soft flip-switch edges (doc/failures.rst,
-       sections 2.7 and 4.7 to 4.9). Every run now uses the default reltol
-       of 1e-3.
+       rising clk edge, soft flip-switch edges, and no floating stack node
+       or comparator drain (doc/failures.rst, sections 2.7, 4.7 to 4.10 and
+       5.12). In part: a four-period frontend cut runs through at reltol
+       1e-3 at typ but still stops at fast_cold, so every run is signed off
+       at 1e-4 (section 5.13).
      - Every whole-circuit bench at five corners; the simulation time in
-       the README.
+       the README; listed as open (convergence, sim-time).
    * - C2
      - The feet of the self-timed comparator tails reached 3.84 V in cmp_lo
        and -0.50 V in cmp_hi at every reset.
@@ -235,11 +237,18 @@ that showed it.
        gave -0.58 mV, bottom-plate sampling +0.76 mV and flip and S/H
        -1.00 mV input-referred, which only cancel.
      - medium
-     - In part. The flip bottom switch and the S/H reset switch are now of
-       minimum width (sumswitch), which moved the nominal offset at
-       fast_hot from -0.75 to -0.21 mV. Each term is still to be shown on
-       its own and the mean shift of the mismatch draws stated.
-     - Row offset and the stretch row offset_stretch; listed as open.
+     - In part. The flip bottom switch and the S/H reset switch are of
+       minimum width (sumswitch), an equal dummy on the bottom plate returns
+       the flip switch's charge, and sampledummy returns most of the
+       bottom-plate switch's (doc/failures.rst, sections 6.3 to 6.6). Bench
+       offset_terms shows each term on its own. The flip and track terms
+       are met. The gain stage (-0.58 mV at fast_hot), the bottom plate and
+       the S/H reset stay over their limits. Over 30 mismatch draws the mean
+       offset sits -0.137 mV from the nominal run at typ and -0.121 mV at
+       slow_hot.
+     - Own rows offset_gain_stage, injection_bottom, injection_track,
+       injection_flip and injection_reset (bench offset_terms), rows offset
+       and offset_stretch; the failing ones listed as open.
    * - C6
      - At fast_cold an input of 1.05 FS/2 was held at 0.992 V with ovr = 0.
      - high
@@ -260,18 +269,20 @@ that showed it.
        the sampling edge, so on the 0 dBFS slope the flag can disagree with
        the held value by 27 mV.
      - high
-     - Not closed. The bottom-plate switch's lag times its injection is
-       fixed near 1.9 mV ns, so sizing alone cannot meet both budgets
-       (doc/failures.rst, section 6.2).
-     - skew.lag_ns printed by bench skew; rows held_peak and held_floor;
-       listed as open.
+     - Seven 2 um units on the bottom plate and six tgate fingers on the
+       top plate cut the lag to 0.34 ns at typ and 0.84 ns at slow_hot,
+       with the bottom-plate charge returned by sampledummy (doc/failures.rst,
+       section 6.4). The sample now takes more of the gain stage's wideband
+       noise, about 4 uV at 125 C.
+     - Own row sampling_lag (skew.lag_ns, at most 1 ns); rows held_peak and
+       held_floor.
 
 5 Cases of the revised plan
 ===========================
 
 The table gives the cases found in the revised plan of the model, the
-offset budget and the layout. Each was fixed in the plan and none is built
-yet.
+offset budget and the layout. Each was fixed in the plan, and the last
+column says which of them is built.
 
 .. list-table::
    :header-rows: 1
@@ -297,7 +308,9 @@ yet.
      - high
      - Identical links and via arrays in every divider, returns joined only
        at the pin, and the link resistance printed by the layout script.
-     - Row gain_ratio on the drawn array, not built yet.
+     - The array's own row divider_gain on its extraction with wire
+       resistance (signoff/array.toml), and row gain_ratio on the drawn
+       array.
    * - P3
      - Settling was budgeted on a 1.8 V step, which a minimal S/H reaches
        only near 1341 ns.

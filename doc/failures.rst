@@ -212,6 +212,22 @@ shield lines, so a linear gradient still moves no gain, and the array's
 own row array_skew holds the delays of the four dividers closed by ideal
 op-amps.
 
+3.5 Unequal divider returns
+---------------------------
+
+With each divider in a block of its own, the returns of dividers 0 and 1
+climbed about 100 um through the upper row on Metal2 alone, about 8.5 Ohm
+against the 4.2 Ohm that balances the 29 Ohm of R2 links at gain 8, and
+divider_gain read -0.07 to -0.09 % on them. Every return line and feed now
+carries Metal4 in parallel and lands on identical via boxes, and the
+script narrows the shorter feeds to the resistance of the longest. The
+four gains read +0.006 to +0.012 % at all corners. array_skew read 0.24 to
+0.30 ns at the same time, because 3 um tracks on the tap-0 nets and n0
+running 130 um beside n2 slowed channel 0 against channel 3. The tap nets
+carry no current and are now joined by Metal1 jumpers on the unit heads,
+and a grounded track runs between n0 and n2, so the row reads 0.10 to
+0.13 ns, about the schematic's own.
+
 4 Clocks and controller
 =======================
 
@@ -536,6 +552,18 @@ the flip switches conducting, about 13 ns, the S/H runs open loop with a
 floating summing node, and both stop points lie at the edges of that
 window. Signing off stays at reltol 1e-4 until the window is closed.
 
+5.14 Ideal switches of the offset-terms testbench
+-------------------------------------------------
+
+The offset_terms bench replaces one switch position at a time by an ideal
+switch. With 1 nS of off conductance the ideal switches drained about 2 fC
+from the floating plates before the flip, and a track term read -0.14 mV.
+They now leak 1 pS. The sampling edge also leaves a glitch of about 20 mV
+on phi1 and phi1_n, coupled through the plates and track switches of the
+four channels. Copied into a slice with an ideal bottom plate, that glitch
+moved the held value by 0.16 mV, so the slices take clock copies that
+snap to the rails.
+
 6 Sampling and its judge
 ========================
 
@@ -563,9 +591,8 @@ about 50 fF to each of phi1 and phi1_n, and moved the sample at the
 top-plate opening by up to 3 mV, so it was not kept. The bottom-plate
 switch cannot be widened, because its lag times its input-referred
 injection is fixed near 1.9 mV ns, against 0.07 mV ns for both budgets.
-Closing the lag needs another sampling arrangement, for example a
-half-size dummy on the bottom plate or comparators that see the same RC
-as the sample. It is listed as open.
+Closing the lag needed another sampling arrangement, a wide bottom-plate
+switch with its charge taken back (section 6.4).
 
 6.3 Switch charge on the summing node
 -------------------------------------
@@ -582,3 +609,44 @@ now a switch of minimum width of their own, sumswitch. Their 8 kOhm puts a
 pole near 40 MHz with the S/H input, and the S/H phase margin at fast_hot
 fell from 73.6 to 68.4 deg. The nominal offset at fast_hot moved from
 -0.75 to -0.21 mV.
+
+6.4 Lag and injection of the bottom-plate switch
+------------------------------------------------
+
+Seven 2 um fingers of the bottom-plate switch cut the Cs lag to 0.84 ns at
+slow_hot, and six fingers of the track switch keep the top plate's share
+near 0.25 ns. With a half-size dummy clocked from phi1e through a swdrv,
+the bottom-plate term read -0.26 mV at typ and -1.12 mV at fast_cold. Only
+0.32 to 0.45 of the fingers' charge reaches the plate, and less at the
+fast corners, so no count of dummy fingers fitted every corner. The
+overlap part of the charge does not grow with vdd, so one dummy finger and
+a 3.8 fF capacitor on the dummy clock (sampledummy) now take the two parts
+back. This leaves -0.18 to +0.17 mV input-referred, which follows
+temperature, against the 0.1 mV of the plan, and the row injection_bottom
+stays open.
+
+6.5 Charge of the flip switch
+-----------------------------
+
+The flip bottom switch kept about 1.9 fC on the summing node through hold,
+-0.25 mV at typ and -0.35 mV at fast_hot input-referred. An equal
+sumswitch on the bottom plate, clocked by on_n, now releases the same
+charge as the flip switch takes it, and the term reads under 0.001 mV.
+
+6.6 Charge of the S/H reset switch
+----------------------------------
+
+The reset switch leaves part of its channel on the summing node when phir
+falls, +0.13 mV at typ and +0.18 mV at fast_hot. A gate resistor in
+sumswitch slowed the edge, but the switch is the S/H feedback path while it
+opens, so 200 kOhm gave +0.116 and +0.157 mV and 800 kOhm +0.18 and
++0.41 mV. The term stays open, and a dummy on the summing node driven
+opposite to phir is the next step.
+
+6.7 Noise of the faster sample
+------------------------------
+
+With the lag cut from 2.1 to 0.34 ns at typ, the sample takes more of the
+gain stage's wideband noise. In signoff sim runs of noise on the
+schematic, noise at 125 C rose from 82.9 to 88.0 uV at typ and from 87.7
+to 91.3 uV at fast_hot.
