@@ -9,7 +9,7 @@ GMID    := build/gmid
 TABLES  := $(GMID)/sg13_hv_nmos_tt_27C.pkl $(GMID)/sg13_hv_pmos_tt_27C.pkl
 JOBS    ?= $(shell nproc)
 
-.PHONY: all venv gmid size rtl layout plot demo test unit signoff crossed clean
+.PHONY: all venv gmid size rtl layout plot demo test unit signoff crossed offset-terms clean
 
 all: venv gmid rtl layout
 
@@ -78,6 +78,10 @@ test: unit signoff
 # Block benches at crossed process and passive corners, outside CI
 crossed: all
 	signoff run sweeps/crossed.toml
+
+# Systematic offset terms one by one, outside CI
+offset-terms: all
+	signoff run sweeps/offset_terms.toml
 
 demo: all
 	signoff sim signoff/kinrange.toml sine93k --corner typ

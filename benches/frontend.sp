@@ -61,7 +61,7 @@ Vrst rst_source 0 pwl(0 0 300n 0 300.2n {vddd})
 * ============================================================================
 
 .control
-save v(vin_source) v(hold) v(exp0) v(exp1) v(ovr) v(xdut.phi1e)
+save v(vin_source) v(hold) v(exp0) v(exp1) v(ovr) v(xdut.phi1e) v(xdut.phi1)
 + v(xdut.out0) v(xdut.out1) v(xdut.out2) v(xdut.out3)
 + v(xdut.top0) v(xdut.top1) v(xdut.top2) v(xdut.top3)
 + v(xdut.bottom0) v(xdut.bottom1) v(xdut.bottom2) v(xdut.bottom3)
@@ -69,7 +69,7 @@ tran 20n 42u uic
 rusage all
 set wr_singlescale
 set wr_vecnames
-wrdata frontend.txt v(vin_source) v(hold) v(exp0) v(exp1) v(ovr) v(xdut.phi1e)
+wrdata frontend.txt v(vin_source) v(hold) v(exp0) v(exp1) v(ovr) v(xdut.phi1e) v(xdut.phi1)
 + v(xdut.out0) v(xdut.out1) v(xdut.out2) v(xdut.out3)
 + v(xdut.top0) v(xdut.top1) v(xdut.top2) v(xdut.top3)
 + v(xdut.bottom0) v(xdut.bottom1) v(xdut.bottom2) v(xdut.bottom3)

@@ -38,8 +38,8 @@ Xarray vin vcm_return inp0 inp1 inp2 inp3 inn0 inn1 inn2 inn3
 Xamp0    inp0 inn0 drive0 bias0 vdd 0 opamp_gain
 Vprobe   out0 drive0 dc 0 ac 1
 Iprobe   0    drive0 dc 0 ac 0
-Xtrack0  out0 top0 track trackb vdd 0 tgate fingers=6
-Xbottom0 bottom0 vcm track 0 nswitch fingers=7
+Xtrack0  out0 top0 track trackb vdd 0 tgate
+Xbottom0 bottom0 vcm track 0 nswitch
 XCcmp0   out0 0 cparasitic c=50f                 $ two comparator inputs
 
 * ============================================================================

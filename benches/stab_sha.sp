@@ -8,7 +8,6 @@
 .include ../spice/tgate.spice
 .include ../spice/nswitch.spice
 .include ../spice/sumswitch.spice
-.include ../spice/sampledummy.spice
 
 * ============================================================================
 * Supplies and references
@@ -51,9 +50,8 @@ XCsum   summing 0 cparasitic c=10f
 XCs0    top0 bottom0 cap_cmim w=25.8u l=25.8u
 Xflip0  hold top0 phi2 phi2b vdd 0 tgate
 Xsum0   bottom0 summing phi2 0 sumswitch
-Xtrack0 vcm top0 phi1 phi1b vdd 0 tgate fingers=6
-Xbot0   bottom0 vcm phi1 0 nswitch fingers=7
-Xdum0   bottom0 vdd 0 sampledummy
+Xtrack0 vcm top0 phi1 phi1b vdd 0 tgate
+Xbot0   bottom0 vcm phi1 0 nswitch
 Xflipd0 bottom0 bottom0 0 0 sumswitch
 
 * ============================================================================

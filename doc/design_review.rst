@@ -238,17 +238,14 @@ that showed it.
        -1.00 mV input-referred, which only cancel.
      - medium
      - In part. The flip bottom switch and the S/H reset switch are of
-       minimum width (sumswitch), an equal dummy on the bottom plate returns
-       the flip switch's charge, and sampledummy returns most of the
-       bottom-plate switch's (doc/failures.rst, sections 6.3 to 6.6). Bench
-       offset_terms shows each term on its own. The flip and track terms
-       are met. The gain stage (-0.58 mV at fast_hot), the bottom plate and
-       the S/H reset stay over their limits. Over 30 mismatch draws the mean
-       offset sits -0.137 mV from the nominal run at typ and -0.121 mV at
-       slow_hot.
-     - Own rows offset_gain_stage, injection_bottom, injection_track,
-       injection_flip and injection_reset (bench offset_terms), rows offset
-       and offset_stretch; the failing ones listed as open.
+       minimum width (sumswitch), and an equal dummy on the bottom plate
+       returns the flip switch's charge (doc/failures.rst, sections 6.3 and
+       6.5). The bench offset_terms shows each term on its own. The flip and
+       track terms are met. The gain stage (-0.40 mV at typ, -0.58 mV at
+       fast_hot), the bottom-plate switch and the S/H reset stay over their
+       limits. The mean shift of the mismatch draws is stated in the README.
+     - Rows of sweeps/offset_terms.toml, outside CI on the schematic array;
+       rows offset and offset_stretch; listed as open.
    * - C6
      - At fast_cold an input of 1.05 FS/2 was held at 0.992 V with ovr = 0.
      - high
@@ -269,13 +266,13 @@ that showed it.
        the sampling edge, so on the 0 dBFS slope the flag can disagree with
        the held value by 27 mV.
      - high
-     - Seven 2 um units on the bottom plate and six tgate fingers on the
-       top plate cut the lag to 0.34 ns at typ and 0.84 ns at slow_hot,
-       with the bottom-plate charge returned by sampledummy (doc/failures.rst,
-       section 6.4). The sample now takes more of the gain stage's wideband
-       noise, about 4 uV at 125 C.
-     - Own row sampling_lag (skew.lag_ns, at most 1 ns); rows held_peak and
-       held_floor.
+     - Not closed. Seven 2 um units on the bottom plate and six fingers of
+       the track switch cut the lag to 0.84 ns at slow_hot, but their kicks
+       on the gain-stage output at the sampling edge made the comparators
+       misread it, and they were taken out (doc/failures.rst, section 6.4).
+       A charge dummy on a clock complementary to phi1e is the next step.
+     - Own row sampling_lag (skew.lag_ns, at most 1 ns), listed as open;
+       rows held_peak and held_floor.
 
 5 Cases of the revised plan
 ===========================

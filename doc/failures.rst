@@ -562,7 +562,32 @@ They now leak 1 pS. The sampling edge also leaves a glitch of about 20 mV
 on phi1 and phi1_n, coupled through the plates and track switches of the
 four channels. Copied into a slice with an ideal bottom plate, that glitch
 moved the held value by 0.16 mV, so the slices take clock copies that
-snap to the rails.
+snap to the rails. Once the array was drawn, the bench carried seven
+extracted arrays, those of the core and of six slices, and it stopped on a
+time step too small at the first sampling edge at typ and at fast_hot,
+with the trouble at an inner ladder node or at vcm_return. On the
+schematic array it runs, so it runs outside CI, in sweeps/offset_terms.toml
+on the schematic array, until that is traced.
+
+5.15 Cost of a whole-circuit period
+-----------------------------------
+
+A period of the whole circuit costs about 40 CPU-s at typ at reltol 1e-4,
+against the 20 of the budget. A profile of a five-microsecond frontend cut
+at typ put 60 % of the time in the PSP evaluation of the MOS devices and
+7 % in the rppd model. Of the about 940 accepted points of a period, 855
+fall in the 140 ns that follow the two clock edges, where some forty
+events follow one another (level shifter, clock phases, comparators,
+controller, switch drivers, flip) at roughly ten points each, and a
+quarter of all attempted points are rejected. The points an event takes
+do not depend on its edge rate, and 1 ns clock edges in place of 200 ps
+left the count unchanged. Ideal pwl sources in place of clkgen cut the
+Newton iterations by 12 % only. At reltol 1e-3 the same cut takes half the
+points and half the time, and a settle run there holds its samples within
+0.05 mV of a run at 1e-4, but the run is not robust at fast_cold
+(section 5.13). Sections 5.2, 5.8, 5.10 and 4.10 record the earlier
+attempts. The budget is listed as open until the circuit runs at 1e-3 at
+every corner.
 
 6 Sampling and its judge
 ========================
@@ -591,8 +616,8 @@ about 50 fF to each of phi1 and phi1_n, and moved the sample at the
 top-plate opening by up to 3 mV, so it was not kept. The bottom-plate
 switch cannot be widened, because its lag times its input-referred
 injection is fixed near 1.9 mV ns, against 0.07 mV ns for both budgets.
-Closing the lag needed another sampling arrangement, a wide bottom-plate
-switch with its charge taken back (section 6.4).
+Closing the lag needs another sampling arrangement (section 6.4), and it
+is listed as open.
 
 6.3 Switch charge on the summing node
 -------------------------------------
@@ -610,20 +635,24 @@ pole near 40 MHz with the S/H input, and the S/H phase margin at fast_hot
 fell from 73.6 to 68.4 deg. The nominal offset at fast_hot moved from
 -0.75 to -0.21 mV.
 
-6.4 Lag and injection of the bottom-plate switch
-------------------------------------------------
+6.4 Wide sampling switches and the comparator read
+--------------------------------------------------
 
-Seven 2 um fingers of the bottom-plate switch cut the Cs lag to 0.84 ns at
-slow_hot, and six fingers of the track switch keep the top plate's share
-near 0.25 ns. With a half-size dummy clocked from phi1e through a swdrv,
-the bottom-plate term read -0.26 mV at typ and -1.12 mV at fast_cold. Only
-0.32 to 0.45 of the fingers' charge reaches the plate, and less at the
-fast corners, so no count of dummy fingers fitted every corner. The
-overlap part of the charge does not grow with vdd, so one dummy finger and
-a 3.8 fF capacitor on the dummy clock (sampledummy) now take the two parts
-back. This leaves -0.18 to +0.17 mV input-referred, which follows
-temperature, against the 0.1 mV of the plan, and the row injection_bottom
-stays open.
+Seven 2 um units on the bottom plate and six fingers of the track switch
+cut the Cs lag to 0.34 ns at typ and 0.84 ns at slow_hot. The bottom
+units left about 20 fC on the plate, and a dummy unit with a 3.8 fF
+capacitor on a clock about a nanosecond after the sampling edge took most
+of it back, to within -0.18 to +0.20 mV input-referred over the corners.
+In a CI run of commit f31d779 on a clean clone, stopped once the frontend
+bench had finished, that bench missed 3 to 10 samples at every corner. At fast_cold the gain-1 output of the 1.05 FS/2
+sample dipped by 35 mV as the seven units opened and by 60 mV more as the
+wide track switch opened, for about 5 ns, while the comparators read it,
+and the sample was held with ovr = 0. The same run also read the Cs
+voltage 20 ns after the edge, where the top plate's own switch charge had
+moved top minus bottom by up to 9 mV (section 6.7). With up to 5 uV less
+noise margin at 125 C besides, the wide switches were taken out again, and the
+lag stays open. A dummy on a clock complementary to phi1e at the same
+instant, so that the output sees no kick, is the next step.
 
 6.5 Charge of the flip switch
 -----------------------------
@@ -643,10 +672,14 @@ opens, so 200 kOhm gave +0.116 and +0.157 mV and 800 kOhm +0.18 and
 +0.41 mV. The term stays open, and a dummy on the summing node driven
 opposite to phir is the next step.
 
-6.7 Noise of the faster sample
-------------------------------
+6.7 Sample read after the top plate opened
+------------------------------------------
 
-With the lag cut from 2.1 to 0.34 ns at typ, the sample takes more of the
-gain stage's wideband noise. In signoff sim runs of noise on the
-schematic, noise at 125 C rose from 82.9 to 88.0 uV at typ and from 87.7
-to 91.3 uV at fast_hot.
+The frontend judge read the Cs voltage 20 ns after the sampling edge, once
+both plates had opened. The top plate's own switch charge lands on the top
+plate when it opens, and through the plates' parasitics it moves top minus
+bottom, though not the bottom plate's charge that the flip carries. With
+the six-finger track switch of section 6.4 that read up to 9 mV off, so
+the flip seemed to lose 12 mV that the held value never lost. The judge
+now reads the sample 0.3 ns before phi1 falls, after the bottom plate has
+opened, and the frontend deck records phi1.

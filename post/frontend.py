@@ -12,12 +12,13 @@ import numpy as np
 import records
 from records import RecordError
 
-COLUMNS          = ["v(vin_source)", "v(hold)", "v(exp0)", "v(exp1)", "v(ovr)", "v(xdut.phi1e)",
+COLUMNS          = ["v(vin_source)", "v(hold)", "v(exp0)", "v(exp1)", "v(ovr)", "v(xdut.phi1e)", "v(xdut.phi1)",
                     *[f"v(xdut.top{k})" for k in range(4)], *[f"v(xdut.bottom{k})" for k in range(4)]]
 TOLERANCE        = 0.010
 STATIC           = 0.01e6
 LINEAR           = 1.1
-SAMPLE_READ      = 20e-9
+OPENING_LEAD     = 0.3e-9
+OPENING_WITHIN   = 20e-9
 FIT_FROM         = 120e-9
 FIT_TO           = 10e-9
 SETTLED          = 150e-9
@@ -27,13 +28,20 @@ PLATEAU          = 20e-9
 # ============================================================================
 # Sample on the sampling capacitor
 # ============================================================================
-# The sample is the Cs voltage, top minus bottom. Once the bottom plate has
-# opened it no longer moves, so it is read 20 ns after the sampling edge,
-# after the top plate has opened and before the flip. The flip puts the
-# bottom plate on the S/H's summing node at vcm, so hold is vcm + sample.
+# The sample is the Cs voltage, top minus bottom. The flip puts the bottom
+# plate on the S/H's summing node at vcm, so hold is vcm + sample. It is
+# read just before the top plate opens, after the bottom plate has opened
+# and its dummy has returned the charge. Read later, the top plate's own
+# switch charge moves top minus bottom through the plates' parasitics by up
+# to 9 mV, while the bottom plate's charge, which the flip carries, stays.
 
 def sample_voltage(record, k):
     return record[f"v(xdut.top{k})"] - record[f"v(xdut.bottom{k})"]
+
+
+def top_plate_opening(record, edge, vdd):
+    """Time at which phi1 falls through vdd/2 after the sampling edge, None if it does not."""
+    return records.crossing(record["time"], record["v(xdut.phi1)"], vdd / 2, edge, edge + OPENING_WITHIN, rising=False)
 
 
 # ============================================================================
@@ -130,7 +138,11 @@ def judge(record, count, vdd, vddd):
         verdict["x"] = x
         verdict["allowed"] = records.acceptable(x)
         verdict["held"] = records.value_at(time, record["v(hold)"], read)
-        verdict["sampled"] = records.value_at(time, sample_voltage(record, exponent), edge + SAMPLE_READ)
+        opening = top_plate_opening(record, edge, vdd)
+        if opening is None:
+            verdict["fault"] = "no top-plate opening"
+            continue
+        verdict["sampled"] = records.value_at(time, sample_voltage(record, exponent), opening - OPENING_LEAD)
         verdict["ideal"] = records.ideal_hold(x, exponent)
 
         flip = verdict["held"] - (records.VCM + verdict["sampled"])

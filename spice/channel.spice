@@ -18,36 +18,8 @@
 
 XAMP    inp    inn    out    bias   vdd    vss    opamp_gain
 
-* track switch
-* Six tgate fingers keep the top plate's share of the Cs lag near
-* 0.25 ns at slow_hot. Their charge does not reach the sample, because the
-* bottom plate has opened before they do.
-
-XTRACK  out    top    phi1   phi1_n vdd    vss    tgate fingers=6
-
-* ============================================================================
-* Bottom-plate sampling
-* ============================================================================
-* Seven nswitch units, 14 um in all, hold the Cs lag under 1 ns at every
-* corner, and sampledummy takes their charge back. A swdrv used as an
-* inverter of phi1e drives it about a nanosecond after the sampling edge,
-* so it keeps its charge through the flip. The units stay separate devices,
-* because one device of seven fingers has less drain junction on the plate
-* and moved the held value by 0.54 mV against the dummy. The share of
-* channel charge that escapes to vcm_return changes with temperature,
-* which no dummy follows, and up to 0.2 mV input-referred remains.
-
-XSAMPLE1 bottom vcm_return phi1e vss              nswitch
-XSAMPLE2 bottom vcm_return phi1e vss              nswitch
-XSAMPLE3 bottom vcm_return phi1e vss              nswitch
-XSAMPLE4 bottom vcm_return phi1e vss              nswitch
-XSAMPLE5 bottom vcm_return phi1e vss              nswitch
-XSAMPLE6 bottom vcm_return phi1e vss              nswitch
-XSAMPLE7 bottom vcm_return phi1e vss              nswitch
-
-* charge return
-XINVERT phi1e  vdd    sampling sampled vdd vss    swdrv
-XDUMMY  bottom sampled vss                        sampledummy
+XTRACK  out    top    phi1   phi1_n vdd    vss    tgate
+XSAMPLE bottom vcm_return phi1e vss               nswitch
 
 * ============================================================================
 * Flip onto the sample-and-hold
@@ -80,7 +52,5 @@ XLOW    low    out    phic   flag_low  vdd vss    cmp_lo
 XCWO    out    vss    cparasitic c=15f            $ output to switch, divider and comparators
 XCWD    on     vss    cparasitic c=4f
 XCWN    on_n   vss    cparasitic c=4f
-XCWS    sampling vss  cparasitic c=2f
-XCWT    sampled  vss  cparasitic c=4f             $ dummy and capacitor
 
 .ends channel

@@ -21,6 +21,7 @@ import sine93k  # noqa: E402
 
 VDD, VDDD = 3.3, 1.2
 BOTTOM    = 1.75
+OPENING   = 3.5e-9
 CASES     = ROOT / "tests" / "cases"
 
 
@@ -45,6 +46,7 @@ def staircase(levels, delay=0.0, ramps=(), lag=0.0):
     tracking = (time < records.FIRST) | (phase >= records.PERIOD / 2 + 15e-9)
     phi1e = np.where(tracking, VDD, 0.0)
     phi1e[np.isclose(phase, 0) & (time >= records.FIRST)] = VDD / 2
+    phi1 = np.where(tracking | ((phase < OPENING) & (time >= records.FIRST)), VDD, 0.0)
 
     def channels(shift):
         lagged = np.interp(time - shift, time, vin)
@@ -69,7 +71,7 @@ def staircase(levels, delay=0.0, ramps=(), lag=0.0):
         exp1[window] = VDDD * (exponent >> 1)
         ovr[window] = VDDD * over
     return {"time": time, "v(vin_source)": vin, "v(hold)": hold, "v(exp0)": exp0, "v(exp1)": exp1,
-            "v(ovr)": ovr, "v(xdut.phi1e)": phi1e, **{f"v(xdut.out{k})": outs[k] for k in range(4)},
+            "v(ovr)": ovr, "v(xdut.phi1e)": phi1e, "v(xdut.phi1)": phi1, **{f"v(xdut.out{k})": outs[k] for k in range(4)},
             **{f"v(xdut.top{k})": tops[k] for k in range(4)}, **{f"v(xdut.bottom{k})": bottoms[k] for k in range(4)}}
 
 
@@ -140,6 +142,27 @@ class FrontendTest(unittest.TestCase):
         faults = self.faults(record)
         self.assertEqual(faults[:3], ["", "", ""])
         self.assertTrue(all(fault == "held value off its sample" for fault in faults[3:]))
+
+    def test_top_plate_charge_after_opening_is_not_read(self):
+        record = staircase(LEVELS)
+        edge = records.FIRST + 4 * records.PERIOD
+        window = (record["time"] >= edge + OPENING + 1e-9) & (record["time"] < edge + records.PERIOD / 2)
+        record["v(xdut.top3)"] = record["v(xdut.top3)"] + 0.012 * window
+        self.assertEqual(self.faults(record), [""] * len(LEVELS))
+
+    def test_charge_before_opening_is_read(self):
+        record = staircase(LEVELS)
+        edge = records.FIRST + 4 * records.PERIOD
+        window = (record["time"] >= edge + 1e-9) & (record["time"] < edge + records.PERIOD / 2)
+        record["v(xdut.top3)"] = record["v(xdut.top3)"] + 0.012 * window
+        faults = self.faults(record)
+        self.assertEqual(faults[4], "held value off its sample")
+        self.assertEqual(faults[:4] + faults[5:], [""] * (len(LEVELS) - 1))
+
+    def test_top_plate_that_never_opens(self):
+        record = staircase(LEVELS)
+        record["v(xdut.phi1)"] = np.full_like(record["time"], VDD)
+        self.assertEqual(set(self.faults(record)), {"no top-plate opening"})
 
     def test_nine_millivolts_passes(self):
         record = staircase(LEVELS)

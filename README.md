@@ -1,6 +1,6 @@
 # kinrange
 
-kinrange is a floating-point sampling front end in IHP SG13G2 for the vibration channel of an industrial condition-monitoring chip. An R-2R ladder splits the input into four taps, four identical gain-of-8 stages turn them into channels of gain 8, 4, 2 and 1, and all four outputs are sampled on one clock edge. The channel of highest gain that stays in range is flipped onto the output by a sample-and-hold amplifier, and a 2-bit exponent goes beside it, so the chip's 10-bit converter gains 18 dB of dynamic range at 500 kS/s. The gain is chosen for every sample, with no loop to catch up after an impact. It runs from 3.0 to 3.6 V and -40 to 125 C with a 2 Vpp full scale. The architecture follows J. Piper, *Floating-Point Analog-to-Digital Converter*, doctoral thesis, Lund University, 2004, section 3.5.
+kinrange is a floating-point sampling front end in IHP SG13G2 for the vibration channel of an industrial condition-monitoring chip. An R-2R ladder splits the input into four taps, four identical gain-of-8 stages turn them into channels of gain 8, 4, 2 and 1, and all four outputs are sampled on one clock edge. The channel of highest gain that stays in range is flipped onto the output by a sample-and-hold amplifier, and a 2-bit exponent goes beside it, so the chip's 10-bit converter gains 18 dB of dynamic range at 500 kS/s. The gain is chosen for every sample, with no loop to catch up after an impact. It runs from 3.0 to 3.6 V and -40 to 125 C with a 2 Vpp full scale. The architecture follows J. Piper, *Floating-Point Analog-to-Digital Converter*, doctoral thesis, Lund University, 2004, section 3.5. The ladder, the feedback dividers and the sampling capacitors are drawn as one matched array by layout/array.py, and every bench of the front end simulates that array's extraction.
 
 ```
             R/16     R-2R ladder, tap series resistors
@@ -127,12 +127,15 @@ The table lists the make targets. Each one installs the Python packages it uses 
 
 | Target | Does |
 |---|---|
-| `make` | Builds the Python environment, the gm/ID tables (build/gmid) and the controller for d_cosim (build/expctl.vvp) |
+| `make` | Builds the Python environment, the gm/ID tables (build/gmid), the controller for d_cosim (build/expctl.vvp) and the array's layout (build/gds/array.gds) |
+| `make layout` | Draws the matched array and prints each divider's link resistance and the cell's area |
+| `make plot` | Draws doc/array_layout.png from the array's layout |
 | `make size` | Prints the sizes of every block from the gm/ID tables and the first-moment delays |
 | `make demo` | Runs the whole front end at typical on the 93 kHz record and prints each held sample and exponent |
-| `make unit` | Runs the unit tests of the measurement scripts in post/ and of doc/results.py |
-| `make test` | The check that CI runs: `make`, the unit tests, `signoff run signoff/kinrange.toml`, then the open items |
+| `make unit` | Runs the unit tests of the measurement scripts in post/ and of doc/results.py and doc/simtime.py |
+| `make test` | The check that CI runs: `make`, the unit tests, `signoff run signoff/kinrange.toml` and `signoff run signoff/array.toml`, then the open items |
 | `make crossed` | Runs the block benches at the six crossed corners of sweeps/crossed.toml, outside CI |
+| `make offset-terms` | Runs the bench offset_terms at the five corners on the schematic array (sweeps/offset_terms.toml), outside CI |
 
 `.ci/run` installs the Debian packages it needs where they are missing and runs `make test`. The tools of the machine image (ngspice 45, Icarus Verilog 13, the IHP SG13G2 PDK under PDK_ROOT and signoff) are taken as installed.
 
@@ -143,11 +146,12 @@ The repository holds the following.
 | Folder | Contents |
 |---|---|
 | spice/ | One SPICE subcircuit per leaf block, and the parents channel, sha and kinrange that only wire leaves |
+| layout/ | array.py, the gdstk script that draws the matched array, and plot.py, which draws its picture |
 | rtl/ | expctl.sv, the exponent controller in SystemVerilog |
 | gmid/ | The gm/ID sweep of the 3.3 V devices and one sizing script per block |
 | benches/ | One ngspice deck per row, with the harness and core fixtures they include |
 | post/ | Measurement scripts that turn bench records into figures |
 | tests/ | Unit tests of the measurement scripts, their cases, and the planted faults |
-| signoff/ | The locked limits, the project's configuration and the open items |
-| sweeps/ | The configuration of the crossed corners, run outside CI |
-| doc/ | The design review, the log of design failures and the generator of the results table |
+| signoff/ | The locked limits, the configurations of the front end (kinrange.toml) and of the drawn array (array.toml), and the open items |
+| sweeps/ | The configurations of the crossed corners and of the offset terms, run outside CI |
+| doc/ | The design review, the log of design failures, the picture of the array's layout and the generators of the results and simulation-time tables |
