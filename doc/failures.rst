@@ -536,9 +536,9 @@ and 0.4 mV in cmp_lo.
 
 With the stack nodes of section 4.10 held, the four-period frontend cut at
 reltol 1e-3 ran through at typ, at 20 CPU-s a period, and a settle run at
-typ at 1e-3 held its samples within 0.024 mV of a run at 1e-4, since the
-flip now moves far less charge through the summing node than in section
-5.10. At fast_cold the cut still stopped at 5.034 us, where the hold ramp
+typ at 1e-3, on the circuit of commit 389d277, held its samples within
+0.014 mV of a run at 1e-4, where section 5.10 had found 0.53 mV on an
+earlier circuit. At fast_cold the cut still stopped at 5.034 us, where the hold ramp
 fires phi2, phir opens the S/H reset and the flip switches start to turn
 on. The solver had taken a 2.9 ns step on the ramp, the next longer step
 failed, and KLU then reported the whole matrix singular, so a device

@@ -40,40 +40,70 @@ The table lists the pins of the top level, spice/kinrange.spice. Each clock peri
 
 ## 2 Results
 
-The table gives every row of the specification and the project's own rows with the worst figure of the CI run of commit 5faf3bf on a clean clone, its corner, its margin to the nearer limit in the row's unit, and its status. All figures come from the schematic, simulated with the kit's devices and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and signoff/pending lists each row that is not met yet with its reason. That run ended SIGNOFF FAIL, because the three rows of the stopped sine93k run were not yet on signoff/pending. The next commit added them and changed no circuit, bench or option, but it has not had a full CI run of its own.
+### 2.1 Front end
 
-Made by doc/results.py from the report of the CI run of commit 5faf3bf on a clean clone, 2026-12-21.
+The table gives every row of the specification and the project's own rows with the worst figure of the CI run of commit 389d277 on a clean clone, its corner, its margin to the nearer limit in the row's unit, and its status. Every bench of the front end simulates the extracted netlist of the drawn array, a capacitance-only extraction made by signoff in that run, with every other block on its schematic. signoff therefore writes "on the schematic" for every row, since the other blocks are not drawn. signoff/pending lists each row that is not met with its reason, and the run ended SIGNOFF OPEN.
+
+Made by doc/results.py from the report of the CI run of commit 389d277 on a clean clone.
 
 | Row | Figure | Limit | Margin | Unit | Where | Status |
 |---|---|---|---|---|---|---|
 | function_typ | 0 | at most 0 | 0 | samples | typ | met on the schematic |
 | function | 0 | at most 0 | 0 | samples | typ | met on the schematic |
-| held_peak |  | at most 1 |  | FS/2 |  | not measured |
-| held_floor |  | at least 0.45 |  | FS/2 |  | not measured |
-| gain_ratio | -0.44347 | at least -0.5, at most 0.5 | 0.05653 | % | slow_hot, 3sigma of 30 samples | met on the schematic |
-| offset | -2.275 | at least -4, at most 4 | 1.725 | mV | slow_hot, 3sigma of 30 samples | met on the schematic |
-| settling | 5.7625e-05 | at most 0.05 | 0.04994 | % | fast_hot | met on the schematic |
-| skew | 0.071845 | at most 1 | 0.9282 | ns | slow_hot | met on the schematic |
-| noise | 87.625 | at most 100 | 12.38 | uV rms | fast_cold temp=125 | met on the schematic |
-| supply_current | 0.80846 | at most 1.6 | 0.7915 | mA | typ | met on the schematic |
-| gain_stage_stability | 63.715 | at least 45 | 18.72 | deg | fast_cold | met on the schematic |
+| held_peak | 0.9573 | at most 1 | 0.0427 | FS/2 | slow_hot | met on the schematic |
+| held_floor | 0.4871 | at least 0.45 | 0.0371 | FS/2 | slow_hot | met on the schematic |
+| gain_ratio | -0.44999 | at least -0.5, at most 0.5 | 0.05001 | % | slow_hot, 3sigma of 30 samples | met on the schematic |
+| offset | -2.4152 | at least -4, at most 4 | 1.585 | mV | slow_hot, 3sigma of 30 samples | met on the schematic |
+| settling | 0.0027635 | at most 0.05 | 0.04724 | % | fast_hot | met on the schematic |
+| skew | 0.14557 | at most 1 | 0.8544 | ns | slow_cold | met on the schematic |
+| noise | 88.269 | at most 100 | 11.73 | uV rms | fast_cold temp=125 | met on the schematic |
+| supply_current | 0.8086 | at most 1.6 | 0.7914 | mA | typ | met on the schematic |
+| gain_stage_stability | 62.118 | at least 45 | 17.12 | deg | fast_cold | met on the schematic |
 | sha_stability | 68.381 | at least 45 | 23.38 | deg | fast_hot | met on the schematic |
 | model_agreement |  | at most 2 |  | mV |  | not measured |
 | snr |  | at least 55 |  | dB |  | not measured (stretch) |
-| offset_stretch | -2.275 | at least -2, at most 2 | -0.275 | mV | slow_hot, 3sigma of 30 samples | missed on the schematic (stretch) |
+| offset_stretch | -2.4152 | at least -2, at most 2 | -0.4152 | mV | slow_hot, 3sigma of 30 samples | missed on the schematic (stretch) |
 | logic_bench |  | at most 0 |  | checks |  | not measured |
 | logic_reset |  | at most 0 |  | outputs |  | not measured |
 | flow_violations |  | at most 0 |  | violations |  | not measured |
 | flow_setup_slack |  | at least 0 |  | ns |  | not measured |
 | flow_hold_slack |  | at least 0 |  | ns |  | not measured |
-| recovery | 0.8798 | at most 2 | 1.12 | mV | slow_hot | met on the schematic |
-| hold_drift |  | at most 0.5 |  | mV |  | not measured |
-| reset_hold | 0.43319 | at least 0 | 0.4332 | V | slow_cold | met on the schematic |
+| recovery | 0.84957 | at most 2 | 1.15 | mV | slow_hot | met on the schematic |
+| hold_drift | 0.086754 | at most 0.5 | 0.4132 | mV | fast_hot | met on the schematic |
+| reset_hold | 0.43179 | at least 0 | 0.4318 | V | slow_cold | met on the schematic |
 | reset_marks | 0 | at most 0 | 0 | samples | typ | met on the schematic |
+| sampling_lag | 5.4174 | at most 1 | -4.417 | ns | slow_hot | missed on the schematic |
 
-The frontend bench converted all 21 samples at every corner in that run. Its worst sample was the one on the ramp through the gain-8 threshold at fast_hot, held 8.49 mV from its ideal against the 10 mV allowed. The hold carries a systematic error from the flip and the S/H of -2 to -5 mV at the output, which the post script prints beside each sample (doc/failures.rst, section 6.3). The sine93k run at typ stopped on a time step too small at 31.87 us, in hold, so held_peak, held_floor and hold_drift have no figure at typ and stand on signoff/pending (doc/failures.rst, section 5.12). At the other four corners they reach 0.959 FS/2 and 0.485 FS/2 at slow_hot and 0.0069 mV at fast_hot. The offset row, -2.28 mV at 3 sigma at slow_hot, misses its stretch figure of 2 mV there and meets it at typ.
+Against the CI run of commit 5faf3bf, which simulated the schematic array with estimated wire loads, the offset row lost 0.14 mV of margin at slow_hot (-2.42 against -2.28 mV), the gain ratio 0.007 % (-0.450 against -0.443 %) and the gain-stage phase margin 1.6 deg (62.1 against 63.7 deg at fast_cold), the noise figure moved from 87.6 to 88.3 uV, and settling from 0.00006 to 0.0028 % at fast_hot, still 0.047 % inside its limit. The gain ratio reads the same on the layout and on the schematic without mismatch, within 1e-5 %, and the extracted netlist numbers its devices differently, so its 30 mismatch draws differ from the schematic's. The rows held_peak, held_floor and hold_drift have their first figure at typ in this run, since sine93k at typ now runs through (doc/failures.rst, section 5.12). The row sampling_lag is the project's own guard of the Cs lag, which stays open (doc/failures.rst, section 6.4). At the end of the run's notes signoff reports that the operating point of stab_gain converged only through ngspice's transient fallback. The extracted array holds one floating net for each resistor body, and the figure of that bench was still read.
 
-The block benches also ran once at six crossings of transistors against passives, supply and temperature (sweeps/crossed.toml, `make crossed`), in signoff sim runs on the schematic of the circuits of commit 0d2eb79, before the switch and wire-load changes of commits 8adb9b8 and 5faf3bf. Every row was met at every crossing. The next table gives the worst figure of each row there.
+Over the 30 mismatch draws of that run the mean offset sits -0.22 to -0.27 mV from the nominal offset at every corner. The nominal figures come from the run of sweeps/offset_terms.toml on the circuit of commit 389d277 with the schematic array, so the shift holds the kit's draws and the small difference of the two arrays together.
+
+### 2.2 Offset terms
+
+The table gives each systematic offset term of the gain-8 channel on its own, input-referred, from `make offset-terms` (sweeps/offset_terms.toml) on the circuit of commit 389d277 with the schematic array, at the worst corner of each. The bench swaps one switch position at a time for an ideal switch. It runs outside CI, since with seven extracted arrays it stops at the first sampling edge (doc/failures.rst, section 5.14).
+
+| Term | Worst figure | Corner | Range over corners | Limit | Status |
+|---|---|---|---|---|---|
+| Gain stage, opamp_gain | -0.582 mV | fast_hot | -0.34 to -0.58 mV | 0.2 mV | missed |
+| Bottom-plate switch | +0.674 mV | fast_hot | +0.35 to +0.67 mV | 0.1 mV | missed |
+| Top-plate track switch | -0.003 mV | fast_hot | -0.001 to -0.003 mV | 0.1 mV | met |
+| Flip switches, with the flip dummy | +0.0003 mV | fast_hot | under 0.001 mV | 0.1 mV | met |
+| S/H reset switch | +0.176 mV | fast_cold | +0.09 to +0.18 mV | 0.1 mV | missed |
+
+### 2.3 Matched array
+
+The ladder, the four feedback dividers and the four sampling capacitors are drawn by layout/array.py as one cell of 0.0956 mm2. Each divider is a common-centroid block of its own between dummies and shield lines, and the layout script prints each divider's link resistance from its own coordinates. signoff/array.toml judges the cell alone on its extraction with wire resistance. In the same CI run it ended SIGNOFF PASS, with DRC and LVS passed and its planted layout fault caught, and the next table gives its rows.
+
+| Row | Figure | Limit | Corner | Status |
+|---|---|---|---|---|
+| divider_gain, gain of each divider against 8 | +0.0118 % | within 0.05 % | fast_cold | met |
+| array_skew, delays of the dividers closed by ideal op-amps | 0.129 ns | at most 0.22 ns | slow_hot | met |
+
+![Layout of the matched array](doc/array_layout.png)
+
+### 2.4 Crossed corners
+
+The block benches also ran once at six crossings of transistors against passives, supply and temperature (sweeps/crossed.toml, `make crossed`), in signoff sim runs on the schematic of the circuits of commit 0d2eb79, before the switch and wire-load changes of commits 8adb9b8 and 5faf3bf and before the array was drawn. Every row was met at every crossing. The next table gives the worst figure of each row there.
 
 | Row | Worst figure | Crossing |
 |---|---|---|
@@ -89,37 +119,51 @@ At ff_wcs_hot_low the floor of the gain stage's lower clamp rises to 0.324 V, so
 
 ## 3 Simulation time
 
-Every run is signed off at reltol 1e-4 with the KLU solver, and ngspice's other tolerances stay at their defaults (signoff/kinrange.toml). At that reltol a settle run at typ held its two samples within 0.005 mV and 0.007 mV of a run at 1e-5, under the 0.05 mV that the held value allows for the solver, while at 1e-3 one sample moved by 0.53 mV (doc/failures.rst, section 5.10). These were signoff sim runs of settle on the working tree just before commit 8adb9b8, which, with commit 5faf3bf, then added only wire loads on clock nodes.
+Every run is signed off at reltol 1e-4 with the KLU solver, and ngspice's other tolerances stay at their defaults (signoff/kinrange.toml). The reason is no longer the held value's accuracy but the circuit's robustness at 1e-3. In signoff sim runs of settle at typ on the circuit of commit 389d277, reltol 1e-3 held the two samples within 0.014 mV and 0.004 mV of a run at 1e-4, inside the 0.05 mV that the held value allows for the solver. A four-period frontend cut at 1e-3 runs through at typ but stops at fast_cold where the hold ramp fires phi2 (doc/failures.rst, sections 4.10 and 5.13).
 
-The table gives the cost of the whole-circuit transients in the CI run of commit 5faf3bf, read from ngspice's rusage in each run's log, with about eight runs sharing eight cores.
+The table gives the cost of the whole-circuit transients in the CI run of commit 389d277, made by doc/simtime.py from ngspice's rusage in each run's log, with about eight runs sharing eight cores.
 
-| Bench | Corner | Periods | CPU-s | CPU-s per period | Newton iterations per accepted point |
+| Bench | Corner | Periods | CPU-s | CPU-s per period | Iterations per accepted point |
 |---|---|---|---|---|---|
-| frontend | typ | 21 | 827 | 39.4 | 4.96 |
-| frontend | slow_cold | 21 | 827 | 39.4 | 4.97 |
-| frontend | slow_hot | 21 | 757 | 36.1 | 4.93 |
-| frontend | fast_cold | 21 | 856 | 40.8 | 4.98 |
-| frontend | fast_hot | 21 | 775 | 36.9 | 4.91 |
-| sine93k | typ | 40 | stopped at 31.87 us | | |
-| sine93k | slow_cold | 40 | 1462 | 36.5 | 5.08 |
-| sine93k | slow_hot | 40 | 1331 | 33.3 | 5.04 |
-| sine93k | fast_cold | 40 | 1440 | 36.0 | 5.07 |
-| sine93k | fast_hot | 40 | 1269 | 31.7 | 5.01 |
+| frontend | typ | 21 | 876 | 41.7 | 4.94 |
+| frontend | slow_cold | 21 | 891 | 42.4 | 4.99 |
+| frontend | slow_hot | 21 | 803 | 38.3 | 4.90 |
+| frontend | fast_cold | 21 | 908 | 43.2 | 4.98 |
+| frontend | fast_hot | 21 | 825 | 39.3 | 4.93 |
+| sine93k | typ | 40 | 1493 | 37.3 | 5.04 |
+| sine93k | slow_cold | 40 | 1536 | 38.4 | 5.08 |
+| sine93k | slow_hot | 40 | 1425 | 35.6 | 5.03 |
+| sine93k | fast_cold | 40 | 1555 | 38.9 | 5.07 |
+| sine93k | fast_hot | 40 | 1357 | 33.9 | 5.03 |
 
-The budget of 20 CPU-s per period and 4 iterations per accepted point is missed by about a factor of two, and signoff/pending lists it (sim-time). About a quarter of the attempted time points are rejected, and in plain ngspice runs of a four-period frontend cut at typ, on the first cut and on an intermediate design, four fifths of the accepted ones fell within 60 ns of a clock edge. At the default reltol of 1e-3 a four-period cut of frontend cost 15.8 to 23 CPU-s per period and ran through at all five corners on commit 0d2eb79, but on commit 8adb9b8 it stopped at typ and at fast_cold, so the circuit does not yet carry convergence at that tolerance on its own (signoff/pending, convergence). Those were signoff sim runs with the frontend deck cut to 8 us.
+The next table gives the time of each bench in that run, summed over its corners and mismatch samples. The AC and noise benches print no rusage and are not counted.
 
-The CI run of commit 5faf3bf on a clean clone took 2941 s, or 49 minutes, on eight cores, against the 7200 s that CI is given, the 45 minutes it may take and the 30 it aims at. Its spec check took 2172 s and the planted faults 696 s. The critical path is sine93k, 40 periods at each corner, and the 150 mismatch runs of offset. The CI run of commit 70b4f73 had taken 6082 s.
+| Bench | Runs | CPU-s | Longest run, s |
+|---|---|---|---|
+| sine93k | 5 | 7366 | 1555 |
+| frontend | 5 | 4303 | 908 |
+| offset | 150 | 3954 | 33 |
+| reset | 5 | 710 | 150 |
+| settle | 5 | 654 | 143 |
+| recovery | 5 | 500 | 107 |
+| supply | 1 | 237 | 237 |
+| all timed runs | 176 | 17723 | |
+
+The timed runs took 295 CPU-minutes. The budget of 20 CPU-s per period and 4 iterations per accepted point is missed by about a factor of two, and signoff/pending lists it (sim-time). A profile of a frontend cut puts 60 % of the time in the PSP evaluation of the MOS devices, and 855 of the about 940 accepted points of a period fall in the 140 ns after the two clock edges, where some forty events follow one another (doc/failures.rst, section 5.15). At reltol 1e-3 the same cut costs about 20 CPU-s a period at typ.
+
+The CI run of commit 389d277 on a clean clone took 2971 s for `make test`, or 50 minutes, on eight cores, against the 45 minutes it may take and the 30 it aims at. Its spec check took 2619 s, the planted faults 269 s, and the array's configuration under a minute. The critical path is sine93k, 40 periods at each corner, now that its run at typ runs through, and the 150 mismatch runs of offset.
 
 ## 4 Sign-off
 
-kinrange needs the `signoff` command, which judges what the project builds: it runs the benches at every corner and mismatch sample, holds each figure to the locked limits in signoff/kinrange.limits.toml, and plants the faults listed in signoff/kinrange.toml. Only SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending with its reason. The CI run of commit 5faf3bf ended SIGNOFF FAIL, because the three rows of the stopped sine93k run were not yet on signoff/pending. The next commit added them and changed no circuit, bench or option, but it has not had a full CI run of its own, so kinrange is not signed off.
+kinrange needs the `signoff` command, which judges what the project builds: it runs the benches at every corner and mismatch sample, holds each figure to the locked limits in signoff/kinrange.limits.toml, and plants the faults listed in the configurations. Only SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending with its reason. In the CI run of commit 389d277 the front end ended SIGNOFF OPEN and the array SIGNOFF PASS, so kinrange is not signed off.
 
 The table gives the planted faults and what caught them in that run.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| swapped_low_comparator | every cmp_lo wired with its inputs swapped, as cmp_hi is | function_typ, 20 bad samples of 21 at typ |
+| swapped_low_comparator | every cmp_lo wired with its inputs swapped, as cmp_hi is | reset_marks, 2 bad marks at every corner |
 | gated_reset_select | the gain-1 select and ovr gated by the valid flip-flop like the other selects | reset_marks, 2 bad marks at every corner |
+| lead_cap_on_inn | the top-plate via stack of every lead capacitor on the inn spine, which shorts the capacitor | LVS of signoff/array.toml, 4 cap_cmim in the layout against 8 in the schematic |
 
 ## 5 Building and checking
 
