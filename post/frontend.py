@@ -30,10 +30,10 @@ PLATEAU          = 20e-9
 # ============================================================================
 # The sample is the Cs voltage, top minus bottom. The flip puts the bottom
 # plate on the S/H's summing node at vcm, so hold is vcm + sample. It is
-# read just before the top plate opens, after the bottom plate has opened
-# and its dummy has returned the charge. Read later, the top plate's own
-# switch charge moves top minus bottom through the plates' parasitics by up
-# to 9 mV, while the bottom plate's charge, which the flip carries, stays.
+# read just before the top plate opens, after the bottom plate has opened.
+# Read later, the top plate's own switch charge moves top minus bottom
+# through the plates' parasitics, by 9 mV with a six-finger track switch,
+# while the bottom plate's charge, which the flip carries, stays.
 
 def sample_voltage(record, k):
     return record[f"v(xdut.top{k})"] - record[f"v(xdut.bottom{k})"]

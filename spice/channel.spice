@@ -17,7 +17,6 @@
 * the quiet vcm of the S/H.
 
 XAMP    inp    inn    out    bias   vdd    vss    opamp_gain
-
 XTRACK  out    top    phi1   phi1_n vdd    vss    tgate
 XSAMPLE bottom vcm_return phi1e vss               nswitch
 

@@ -30,13 +30,11 @@ XMK  tail      vdd       vss       vss sg13_hv_nmos w=0.15u l=8u    ng=1   $ kee
 * ============================================================================
 * The comparator stays in evaluation until phi2, past the register clock,
 * so the decided latch holds the flag with no SR latch behind it. Decided,
-* every node sits at a rail through a conducting device.
-*
-* ME links the drains weakly. Without it, a core decided with inp below the
-* pair's threshold left drain_p floating at its reset level, and a gain-stage
-* output rising out of its lower clamp in the same phase emptied it within
-* 90 ns. One such fall stopped sine93k at typ on a time step too small. ME
-* empties the losing drain within 20 ns of the decision.
+* every node sits at a rail through a conducting device, the losing drain
+* through ME. Without ME, a core decided with inp below the pair's
+* threshold left drain_p floating at its reset level, and a gain-stage
+* output rising out of its lower clamp emptied it within 90 ns, which
+* stopped sine93k at typ on a time step too small.
 
 XM1  drain_p   inp       tail      vss sg13_hv_nmos w=24u   l=1u    ng=4   $ 24 um2: 2.0 mV pair offset at 1 sigma
 XM2  drain_n   threshold tail      vss sg13_hv_nmos w=24u   l=1u    ng=4

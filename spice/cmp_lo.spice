@@ -36,11 +36,10 @@ XMK  tail        vss       vdd         vdd sg13_hv_pmos w=0.3u l=8u    ng=1   $ 
 * ============================================================================
 * The comparator stays in evaluation until phi2, past the register clock,
 * so the decided latch holds the flag with no SR latch behind it. Decided,
-* every node sits at a rail through a conducting device.
-*
-* ME links the drains weakly, as in cmp_hi. Without it, a core decided with
-* inn above the pair's conduction point left drain_n floating at vss until
-* a gain-stage output falling out of its upper clamp filled it.
+* every node sits at a rail through a conducting device, the losing drain
+* through ME, as in cmp_hi. Without ME, a core decided with inn above the
+* pair's conduction point left drain_n floating at vss until a gain-stage
+* output falling out of its upper clamp filled it.
 
 XM1  drain_p     threshold tail        vdd sg13_hv_pmos w=16u  l=1u    ng=4   $ 16 um2: 1.6 mV pair offset at 1 sigma
 XM2  drain_n     inn       tail        vdd sg13_hv_pmos w=16u  l=1u    ng=4
