@@ -151,7 +151,7 @@ The next table gives the time of each bench in that run, summed over its corners
 
 The timed runs took 295 CPU-minutes. The budget of 20 CPU-s per period and 4 iterations per accepted point is missed by about a factor of two, and signoff/pending lists it (sim-time). A profile of a frontend cut puts 60 % of the time in the PSP evaluation of the MOS devices, and 855 of the about 940 accepted points of a period fall in the 140 ns after the two clock edges, where some forty events follow one another (doc/failures.rst, section 5.15). At reltol 1e-3 the same cut costs about 20 CPU-s a period at typ.
 
-The CI run of commit 389d277 on a clean clone took 2971 s for `make test`, or 50 minutes, on eight cores, against the 45 minutes it may take and the 30 it aims at. Its spec check took 2619 s, the planted faults 269 s, and the array's configuration under a minute. The critical path is sine93k, 40 periods at each corner, now that its run at typ runs through, and the 150 mismatch runs of offset.
+The CI run of commit 389d277 on a clean clone took 2971 s for `make test`, or 50 minutes, on eight cores, against the 45 minutes it may take and the 30 it aims at. Its spec check took 2619 s, the planted faults 269 s, and the array's configuration under a minute. A second CI run, of commit 9935338 on a fresh clone with an empty HOME, gave the same row figures with `make test` in 2772 s, or 46 minutes (spec 2440 s, faults 253 s), at 33.7 CPU-s per period for sine93k and 36.3 for frontend at typ. The critical path is sine93k, 40 periods at each corner, now that its run at typ runs through, and the 150 mismatch runs of offset.
 
 ## 4 Sign-off
 
