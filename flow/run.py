@@ -72,6 +72,14 @@ def read_slack(text):
     return slack["max"], slack["min"]
 
 
+def worst(slack_by_corner):
+    """The smallest slack over the corners, with its corner."""
+    if not slack_by_corner:
+        raise FlowError("no corner was timed")
+    corner = min(slack_by_corner, key=slack_by_corner.get)
+    return slack_by_corner[corner], corner
+
+
 # ============================================================================
 # Runs
 # ============================================================================
@@ -139,8 +147,8 @@ def main():
         print(f"{corner}: setup slack {setup[corner]:.4f} ns, hold slack {hold[corner]:.4f} ns")
 
     print(f"violations = {int(routing + antennas + sum(rules.values()))}")
-    print(f"setup_slack_ns = {min(setup.values()):.4f}")
-    print(f"hold_slack_ns = {min(hold.values()):.4f}")
+    print(f"setup_slack_ns = {worst(setup)[0]:.4f}")
+    print(f"hold_slack_ns = {worst(hold)[0]:.4f}")
 
 
 if __name__ == "__main__":

@@ -93,6 +93,12 @@ class Slack(unittest.TestCase):
         with self.assertRaises(run.FlowError):
             run.read_slack("worst slack max INF\nworst slack min 0.1\n")
 
+    def test_worst_in_both_orders(self):
+        self.assertEqual(run.worst({"slow": 0.5, "fast": -0.25}), (-0.25, "fast"))
+        self.assertEqual(run.worst({"slow": -0.25, "fast": 0.5}), (-0.25, "slow"))
+        with self.assertRaises(run.FlowError):
+            run.worst({})
+
 
 if __name__ == "__main__":
     unittest.main()
