@@ -84,8 +84,8 @@ offset-terms: all
 	signoff run sweeps/offset_terms.toml
 
 demo: all
-	signoff sim signoff/kinrange.toml sine93k --corner typ
-	@cat build/signoff/kinrange.sim.sine93k/spec/sine93k/typ/post.log
+	signoff sim sweeps/demo.toml demo --corner typ --out build/demo
+	@cat build/demo/spec/demo/typ/post.log
 
 clean:
 	rm -rf build

@@ -589,6 +589,39 @@ points and half the time, and a settle run there holds its samples within
 attempts. The budget is listed as open until the circuit runs at 1e-3 at
 every corner.
 
+5.16 Solver stops at reltol 1e-3 traced to the floating plates
+---------------------------------------------------------------
+
+On the circuit of commit 79fa63d the four-period frontend cut at reltol
+1e-3 ran through at all five corners, at about 12 CPU-s a period, but the
+full benches did not. sine93k stopped at fast_cold at 3035.66 ns, at
+slow_hot at 6022.2 ns and at typ at 19043.2 ns, and frontend at fast_cold
+at 11035.7 ns, each on a time step too small with KLU finding the matrix
+singular. A wrapper around the PSP evaluation, used for this trace only,
+logged every Newton iterate. At fast_cold a 5.2 ns step straddled the
+threshold of the hold delay cell and converged after 19 iterations, was
+rejected by the truncation error, and the retry started from its switched
+solution, where on_n overshot to 33.6 V in the first iterate. The plates
+of channel 3, whose only capacitance to ground in the extracted array is
+about 9 fF, followed it to 27 and 32 V, a gain-stage output went to
+-16 V, and PSP returned NaN. At slow_hot a 1.37 ns step through the phi1
+delay cell pushed the plates to -4.4 and -5.7 V. Iterates beyond the rails
+on clock nets (up to 148 V on phi1_n) occur at every delay-cell event of
+every period and are normally recovered, so a run turns fatal only when one
+reaches the floating plate pair, which the 1 pF between the plates keeps
+moving together with any gate kick. A long-channel reader, a
+resistor-loaded first stage of low gain, resistive feedback from each
+reader to its ramp and a Miller capacitor across each reader all left
+overshoots of 18 to 466 V. With 200 fF from every plate to ground the two
+fast_cold and slow_hot cuts ran through, but that load is not in the
+circuit and would add to the sampling lag. Method trap stopped at 7.04 us
+at typ even at 1e-4. A profile of one period at typ and 1e-4 with
+stops every 10 ns put 322 accepted points and 98 rejected ones in the
+10 ns after the sampling edge, where the eight comparators regenerate, and
+about 600 points in the 30 ns after the rising edge, and the rejected
+fraction of 40 % stayed the same with the controller replaced by fixed
+sources. Every run stays signed off at reltol 1e-4.
+
 6 Sampling and its judge
 ========================
 

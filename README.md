@@ -164,6 +164,8 @@ The table gives the planted faults and what caught them in that run.
 | swapped_low_comparator | every cmp_lo wired with its inputs swapped, as cmp_hi is | reset_marks, 2 bad marks at every corner |
 | gated_reset_select | the gain-1 select and ovr gated by the valid flip-flop like the other selects | reset_marks, 2 bad marks at every corner |
 | lead_cap_on_inn | the top-plate via stack of every lead capacitor on the inn spine, which shorts the capacitor | LVS of signoff/array.toml, 4 cap_cmim in the layout against 8 in the schematic |
+| swapped_exponent_bits | the two exponent bits decoded from the wrong pair of selects | logic_bench (added after that run) |
+| raised_clamp_floor | the floor resistor of the gain stages' lower clamp drawn three times too long | model_agreement (added after that run) |
 
 ## 5 Building and checking
 
@@ -176,12 +178,12 @@ The table lists the make targets. Each one installs the Python packages it uses 
 | `make plot` | Draws doc/array_layout.png from the array's layout |
 | `make size` | Prints the sizes of every block from the gm/ID tables and the first-moment delays |
 | `make demo` | Runs the whole front end at typical on the 93 kHz record and prints each held sample and exponent |
-| `make unit` | Runs the unit tests of the measurement scripts in post/ and of doc/results.py and doc/simtime.py |
+| `make unit` | Runs the unit tests of the measurement scripts in post/, model/, tb/ and flow/ and of doc/results.py and doc/simtime.py |
 | `make test` | The check that CI runs: `make`, the unit tests, `signoff run signoff/kinrange.toml` and `signoff run signoff/array.toml`, then the open items |
 | `make crossed` | Runs the block benches at the six crossed corners of sweeps/crossed.toml, outside CI |
 | `make offset-terms` | Runs the bench offset_terms at the five corners on the schematic array (sweeps/offset_terms.toml), outside CI |
 
-`.ci/run` installs the Debian packages it needs where they are missing and runs `make test`. The tools of the machine image (ngspice 45, Icarus Verilog 13, the IHP SG13G2 PDK under PDK_ROOT and signoff) are taken as installed.
+`.ci/run` installs the Debian packages it needs where they are missing and runs `make test`. The tools of the machine image (ngspice 45, Icarus Verilog 13, Yosys, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, KLayout, the IHP SG13G2 PDK under PDK_ROOT and signoff) are taken as installed.
 
 ## 6 Sources
 
@@ -192,6 +194,9 @@ The repository holds the following.
 | spice/ | One SPICE subcircuit per leaf block, and the parents channel, sha and kinrange that only wire leaves |
 | layout/ | array.py, the gdstk script that draws the matched array, and plot.py, which draws its picture |
 | rtl/ | expctl.sv, the exponent controller in SystemVerilog |
+| tb/ | The controller's self-checking testbench and reset test, run on the RTL and on its gates from Yosys by logic.py |
+| flow/ | The stock OpenROAD flow settings and constraints of the controller, and run.py, which routes it and takes its violations and slack |
+| model/ | The real-number SystemVerilog model of the front end, its testbench, the decks that give its parameters at each corner, and bench.py |
 | gmid/ | The gm/ID sweep of the 3.3 V devices and one sizing script per block |
 | benches/ | One ngspice deck per row, with the harness and core fixtures they include |
 | post/ | Measurement scripts that turn bench records into figures |
