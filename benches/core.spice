@@ -25,7 +25,7 @@ XCH2 inp2 inn2 out2 top2 bottom2 vcm_return sum hold high low
 XCH3 inp3 inn3 out3 top3 bottom3 vcm_return sum hold high low
 +    phi1 phi1_n phi1e phic phi2 sel3 flag3 flag7 bias3 vdd vss channel
 
-XSHA sum hold vcm phir bias_sha vdd vss sha
+XSHA sum hold vcm phir phi2 bias_sha vdd vss sha
 
 XCWF0 flag0 vss cparasitic c=5f    $ lvl_down inputs
 XCWF1 flag1 vss cparasitic c=5f

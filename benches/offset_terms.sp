@@ -87,7 +87,7 @@ Bswitch a b i = v(a, b) * (1p + 10m / (1 + exp((1 + (v(a) + v(b)) / 2 - v(clock)
 * capacitors of the array are shorted to vcm_return.
 
 .subckt slice vin vcm vcm_return high low bias_supply hold
-+ track track_n bottom compare flip select reset
++ track track_n bottom compare flip select reset reset_n
 + ideal_track ideal_bottom ideal_flip ideal_reset vdd vss
 
 Ibias   bias_supply ibias 10u
@@ -97,7 +97,7 @@ XARRAY  vin vcm_return inp0 inp1 inp2 inp3 inn0 inn1 inn2 inn3
 +       bottom0 vcm_return vcm_return vcm_return vss array
 XCH0    inp0 inn0 out0 top0 bottom0 vcm_return sum hold high low
 +       track track_n bottom compare flip select flag_high flag_low bias0 vdd vss channel
-XSHA    sum hold vcm reset bias_sha vdd vss sha
+XSHA    sum hold vcm reset reset_n bias_sha vdd vss sha
 XCHOLD  hold vss cap_cmim w=25.8u l=25.8u
 XCWH    flag_high vss cparasitic c=5f
 XCWL    flag_low  vss cparasitic c=5f
@@ -113,19 +113,22 @@ XRESET  hold    sum        ideal_reset  ideal_switch
 * ============================================================================
 * Slices
 * ============================================================================
-*                          track    track_n bottom  compare flip select reset  ideal: track bottom flip    reset
+* The reset dummy belongs to the reset position and is held off with the
+* real reset switch.
+
+*                          track    track_n bottom  compare flip select reset reset_n  ideal: track bottom flip    reset
 XIDEAL  vin vcm vcm_return high low bias_supply hold_ideal
-+                          0        vdd     0       compare flip 0      0             track bottom flip_on reset vdd 0 slice
++                          0        vdd     0       compare flip 0      0     0               track bottom flip_on reset vdd 0 slice
 XBOTTOM vin vcm vcm_return high low bias_supply hold_bottom
-+                          0        vdd     bottom  compare flip 0      0             track 0      flip_on reset vdd 0 slice
++                          0        vdd     bottom  compare flip 0      0     0               track 0      flip_on reset vdd 0 slice
 XTRACK  vin vcm vcm_return high low bias_supply hold_track
-+                          track    track_n 0       compare flip 0      0             0     bottom flip_on reset vdd 0 slice
++                          track    track_n 0       compare flip 0      0     0               0     bottom flip_on reset vdd 0 slice
 XFLIP   vin vcm vcm_return high low bias_supply hold_flip
-+                          0        vdd     0       compare flip vdd    0             track bottom 0       reset vdd 0 slice
++                          0        vdd     0       compare flip vdd    0     0               track bottom 0       reset vdd 0 slice
 XRESET  vin vcm vcm_return high low bias_supply hold_reset
-+                          0        vdd     0       compare flip 0      reset         track bottom flip_on 0     vdd 0 slice
++                          0        vdd     0       compare flip 0      reset flip            track bottom flip_on 0     vdd 0 slice
 XREAL   vin vcm vcm_return high low bias_supply hold_real
-+                          track    track_n bottom  compare flip vdd    reset         0     0      0       0     vdd 0 slice
++                          track    track_n bottom  compare flip vdd    reset flip            0     0      0       0     vdd 0 slice
 
 * ============================================================================
 * Run

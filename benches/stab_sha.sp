@@ -8,6 +8,7 @@
 .include ../spice/tgate.spice
 .include ../spice/nswitch.spice
 .include ../spice/sumswitch.spice
+.include ../spice/sumdummy.spice
 
 * ============================================================================
 * Supplies and references
@@ -41,6 +42,7 @@ Ldc     hold summing 1e9
 XChold  hold 0 cap_cmim w=25.8u l=25.8u          $ 1 pF converter load
 XCwire  hold 0 cparasitic c=20f
 Xreset  hold summing reset 0 sumswitch
+Xdummy  summing phi2 0 sumdummy
 XCsum   summing 0 cparasitic c=10f
 
 * ============================================================================

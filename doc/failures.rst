@@ -50,6 +50,22 @@ The mirror drains sat at 1.11 V and 0.78 V, which gave -0.46 mV of
 systematic offset. The mirror moved to gm/ID 5 at L = 6 um and the second
 stage to gm/ID 11, which leaves -0.38 mV untrimmed.
 
+M6 still held stage1 0.21 to 0.28 V under the mirror gate, so M2 had more
+drain voltage than M1 and M4 less than M3, and the term read -0.34 to
+-0.58 mV over the corners. No clamp device loads stage1 in the linear
+range, where MF, MS and MC carry under a picoampere. A mirror at the
+density of M6 would need gm/ID 11, and about five times its gate area to
+keep its random offset, which by estimate cuts the mirror pole from near
+25 MHz to about 11 MHz. An 18 kOhm rppd resistor RD now holds M3's drain
+0.33 to 0.41 V under the mirror gate, so M4 carries what M2 gains over
+M1, and the term reads -0.035 to -0.122 mV. Over 40 mismatch draws of
+the gain stage at slow_hot its sigma stays at 0.726 mV and its mean moves
+by +0.470 mV. The phase margin at fast_cold fell from 62.1 to 61.9 deg.
+At the crossed corners of sweeps/crossed.toml the operating point reads
+-0.13 to +0.11 mV. A 19 kOhm resistor centred the five corners better but
+read +0.26 mV at ff_wcs_hot_low, where M3 comes within 0.1 V of the edge
+of saturation.
+
 1.5 Rising slew under the clamp
 -------------------------------
 
@@ -702,8 +718,15 @@ The reset switch leaves part of its channel on the summing node when phir
 falls, +0.13 mV at typ and +0.18 mV at fast_hot. A gate resistor in
 sumswitch slowed the edge, but the switch is the S/H feedback path while it
 opens, so 200 kOhm gave +0.116 and +0.157 mV and 800 kOhm +0.18 and
-+0.41 mV. The term stays open, and a dummy on the summing node driven
-opposite to phir is the next step.
++0.41 mV.
+
+A half-width dummy on the summing node, sumdummy, now takes that charge
+back. It is driven by phi2, which rises as phir falls, so it forms its
+channel while the reset switch releases its own. The term reads +0.007 to
++0.018 mV, +0.012 mV at typ and +0.015 mV at fast_hot. Through hold the
+dummy sits on the virtual ground with a fixed charge, and with vin at vcm
+and 0.1 V to either side the term read the same within 0.01 uV. The S/H
+phase margin at fast_hot stays at 68.4 deg.
 
 6.7 Sample read after the top plate opened
 ------------------------------------------

@@ -148,7 +148,7 @@ XCW13 select_late vss cparasitic c=5f
 XCW14 select_n    vss cparasitic c=5f
 XCW15 hold_on     vss cparasitic c=10f   $ gate row of phi2_n and its wire
 XCW16 phi2_n      vss cparasitic c=10f
-XCW17 phi2        vss cparasitic c=25f   $ runs to four switch drivers
+XCW17 phi2        vss cparasitic c=35f   $ runs to four switch drivers and the S/H reset dummy
 XCW18 phir        vss cparasitic c=10f   $ runs to the S/H reset switch
 
 .ends clkgen

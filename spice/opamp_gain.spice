@@ -17,11 +17,17 @@ XM7   out    bias   vdd  vdd  sg13_hv_pmos w=104u  l=1u   ng=16   $ 8 units: 80 
 * ============================================================================
 * The pair sits in its own well, tied to the tail, to keep headroom at the
 * top of the input range.
+*
+* M6 holds stage1 at its own Vgs, 0.21 to 0.28 V under the mirror gate,
+* which gave M2 more drain voltage than M1 and M4 less than M3, and -0.34
+* to -0.58 mV of systematic offset. RD holds M3's drain about as far again
+* under stage1, so M4 carries M3's current plus what M2 gains over M1.
 
 XM1   mirror inn    tail tail sg13_hv_pmos w=250u  l=1u   ng=10   $ 250 um2 for 1.2 mV offset at 3 sigma
 XM2   stage1 inp    tail tail sg13_hv_pmos w=250u  l=1u   ng=10
-XM3   mirror mirror vss  vss  sg13_hv_nmos w=16.2u l=6u   ng=2    $ gm/ID 5: 0.9 mV offset, mirror pole near 25 MHz
+XM3   diode  mirror vss  vss  sg13_hv_nmos w=16.2u l=6u   ng=2    $ gm/ID 5: 0.9 mV offset, mirror pole near 25 MHz
 XM4   stage1 mirror vss  vss  sg13_hv_nmos w=16.2u l=6u   ng=2
+XRD   mirror diode  vss  rppd w=1u l=70u                          $ 18 kOhm: 0.37 V at 20 uA, M3 at least 0.19 V above saturation
 
 * ============================================================================
 * Second stage and compensation
@@ -80,5 +86,6 @@ XMC   senseh   level    out    vss    sg13_hv_nmos w=40u   l=1u    ng=4   $ copy
 XCW1 tail   vss cparasitic c=5f
 XCW2 mirror vss cparasitic c=3f
 XCW3 stage1 vss cparasitic c=5f
+XCW4 diode  vss cparasitic c=2f
 
 .ends opamp_gain
