@@ -32,10 +32,10 @@ Vclk    clk_source 0 pulse({vddd} 0 1000n 200p 200p 999.8n 2000n)
 Rclk    clk_source clk 50
 
 XCLKUP  clk clk_hv clk_hv_n vddd vdd 0 lvl_up
-XCLKGEN clk_hv phi1 phi1_n phi1e phic clk_sel phi2 phir vdd 0 clkgen
+XCLKGEN clk_hv phi1 phi1_n phi1e phi1e_n phic clk_sel phi2 phir vdd 0 clkgen
 XSELCK  clk_sel clk_sel_lv vddd 0 lvl_down
 
-XCORE   vin vcm vcm_return vrefp vrefn ibias hold phi1 phi1_n phi1e phic phi2 phir vdd 0 0 0 vdd 0 core
+XCORE   vin vcm vcm_return vrefp vrefn ibias hold phi1 phi1_n phi1e phi1e_n phic phi2 phir vdd 0 0 0 vdd 0 core
 XCHOLD  hold 0 cap_cmim w=25.8u l=25.8u
 
 * ============================================================================

@@ -35,10 +35,10 @@ Vclk    clk_source 0 pulse({vddd} 0 1000n 200p 200p 999.8n 2000n)
 Rclk    clk_source clk 50
 
 XCLKUP  clk clk_hv clk_hv_n vddd vdd 0 lvl_up
-XCLKGEN clk_hv phi1 phi1_n phi1e phic clk_sel phi2 phir vdd 0 clkgen
+XCLKGEN clk_hv phi1 phi1_n phi1e phi1e_n phic clk_sel phi2 phir vdd 0 clkgen
 XSELCK  clk_sel clk_sel_lv vddd 0 lvl_down
 
-XCORE   vin vcm vcm_return vrefp vrefn ibias hold phi1 phi1_n phi1e phic phi2 phir vdd 0 0 0 vdd 0 core
+XCORE   vin vcm vcm_return vrefp vrefn ibias hold phi1 phi1_n phi1e phi1e_n phic phi2 phir vdd 0 0 0 vdd 0 core
 XCHOLD  hold 0 cap_cmim w=25.8u l=25.8u
 
 * clock copies
@@ -56,9 +56,10 @@ Bcopy copy 0 v = v(clock) + ({vdd} - v(clock)) / (1 + exp(({vdd - 0.1} - v(clock
 XCOPY1   phi1     track    clean_copy
 XCOPY2   phi1_n   track_n  clean_copy
 XCOPY3   phi1e    bottom   clean_copy
-XCOPY4   phic     compare  clean_copy
-XCOPY5   phi2     flip     clean_copy
-XCOPY6   phir     reset    clean_copy
+XCOPY4   phi1e_n  bottom_n clean_copy
+XCOPY5   phic     compare  clean_copy
+XCOPY6   phi2     flip     clean_copy
+XCOPY7   phir     reset    clean_copy
 
 * ideal flip clock
 XFLIPDRIVE flip vdd flip_on flip_on_n vdd 0 swdrv
@@ -87,7 +88,7 @@ Bswitch a b i = v(a, b) * (1p + 10m / (1 + exp((1 + (v(a) + v(b)) / 2 - v(clock)
 * capacitors of the array are shorted to vcm_return.
 
 .subckt slice vin vcm vcm_return high low bias_supply hold
-+ track track_n bottom compare flip select reset reset_n
++ track track_n bottom bottom_n compare flip select reset reset_n
 + ideal_track ideal_bottom ideal_flip ideal_reset vdd vss
 
 Ibias   bias_supply ibias 10u
@@ -96,7 +97,7 @@ XARRAY  vin vcm_return inp0 inp1 inp2 inp3 inn0 inn1 inn2 inn3
 +       out0 out1 out2 out3 top0 vcm_return vcm_return vcm_return
 +       bottom0 vcm_return vcm_return vcm_return vss array
 XCH0    inp0 inn0 out0 top0 bottom0 vcm_return sum hold high low
-+       track track_n bottom compare flip select flag_high flag_low bias0 vdd vss channel
++       track track_n bottom bottom_n compare flip select flag_high flag_low bias0 vdd vss channel
 XSHA    sum hold vcm reset reset_n bias_sha vdd vss sha
 XCHOLD  hold vss cap_cmim w=25.8u l=25.8u
 XCWH    flag_high vss cparasitic c=5f
@@ -116,19 +117,19 @@ XRESET  hold    sum        ideal_reset  ideal_switch
 * The reset dummy belongs to the reset position and is held off with the
 * real reset switch.
 
-*                          track    track_n bottom  compare flip select reset reset_n  ideal: track bottom flip    reset
+*                          track    track_n bottom  bottom_n compare flip select reset reset_n  ideal: track bottom flip    reset
 XIDEAL  vin vcm vcm_return high low bias_supply hold_ideal
-+                          0        vdd     0       compare flip 0      0     0               track bottom flip_on reset vdd 0 slice
++                          0        vdd     0       0        compare flip 0      0     0               track bottom flip_on reset vdd 0 slice
 XBOTTOM vin vcm vcm_return high low bias_supply hold_bottom
-+                          0        vdd     bottom  compare flip 0      0     0               track 0      flip_on reset vdd 0 slice
++                          0        vdd     bottom  bottom_n compare flip 0      0     0               track 0      flip_on reset vdd 0 slice
 XTRACK  vin vcm vcm_return high low bias_supply hold_track
-+                          track    track_n 0       compare flip 0      0     0               0     bottom flip_on reset vdd 0 slice
++                          track    track_n 0       0        compare flip 0      0     0               0     bottom flip_on reset vdd 0 slice
 XFLIP   vin vcm vcm_return high low bias_supply hold_flip
-+                          0        vdd     0       compare flip vdd    0     0               track bottom 0       reset vdd 0 slice
++                          0        vdd     0       0        compare flip vdd    0     0               track bottom 0       reset vdd 0 slice
 XRESET  vin vcm vcm_return high low bias_supply hold_reset
-+                          0        vdd     0       compare flip 0      reset flip            track bottom flip_on 0     vdd 0 slice
++                          0        vdd     0       0        compare flip 0      reset flip            track bottom flip_on 0     vdd 0 slice
 XREAL   vin vcm vcm_return high low bias_supply hold_real
-+                          track    track_n bottom  compare flip vdd    reset flip            0     0      0       0     vdd 0 slice
++                          track    track_n bottom  bottom_n compare flip vdd    reset flip            0     0      0       0     vdd 0 slice
 
 * ============================================================================
 * Run

@@ -51,22 +51,25 @@ Id  bias_supply ibias_d 10u
 * ============================================================================
 * Phases
 * ============================================================================
-* Track until the sample: bottom plates open at 3000 ns, top plates 3 ns
-* later, comparators fire 0.3 ns after the bottom plates as in clkgen.
+* Track until the sample: bottom plates open at 3000 ns and their dummies
+* close on the complementary edge, top plates open 10 ns later, comparators
+* fire 0.3 ns after the bottom plates as in clkgen.
 
 Vphi1e  phi1e_source 0 pwl(0 {vdd} 3000n {vdd} 3000.3n 0)
-Vphi1   phi1_source  0 pwl(0 {vdd} 3003n {vdd} 3003.3n 0)
-Vphi1n  phi1n_source 0 pwl(0 0 3003n 0 3003.3n {vdd})
+Vphi1en phi1en_source 0 pwl(0 0 3000n 0 3000.3n {vdd})
+Vphi1   phi1_source  0 pwl(0 {vdd} 3010n {vdd} 3010.3n 0)
+Vphi1n  phi1n_source 0 pwl(0 0 3010n 0 3010.3n {vdd})
 Vphic   phic_source  0 pwl(0 0 3000.3n 0 3000.6n {vdd})
 Rphi1e  phi1e_source phi1e  50
+Rphi1en phi1en_source phi1e_n 50
 Rphi1   phi1_source  phi1   50
 Rphi1n  phi1n_source phi1_n 50
 Rphic   phic_source  phic   50
 
-XA vin_a vcm vcm_return vrefp vrefn ibias_a hold_a phi1 phi1_n phi1e phic 0 vdd 0 0 0 0 vdd 0 core
-XB vin_b vcm vcm_return vrefp vrefn ibias_b hold_b phi1 phi1_n phi1e phic 0 vdd 0 0 0 0 vdd 0 core
-XC vin_c vcm vcm_return vrefp vrefn ibias_c hold_c phi1 phi1_n phi1e phic 0 vdd 0 0 0 0 vdd 0 core
-XD vin_d vcm vcm_return vrefp vrefn ibias_d hold_d phi1 phi1_n phi1e phic 0 vdd 0 0 0 0 vdd 0 core
+XA vin_a vcm vcm_return vrefp vrefn ibias_a hold_a phi1 phi1_n phi1e phi1e_n phic 0 vdd 0 0 0 0 vdd 0 core
+XB vin_b vcm vcm_return vrefp vrefn ibias_b hold_b phi1 phi1_n phi1e phi1e_n phic 0 vdd 0 0 0 0 vdd 0 core
+XC vin_c vcm vcm_return vrefp vrefn ibias_c hold_c phi1 phi1_n phi1e phi1e_n phic 0 vdd 0 0 0 0 vdd 0 core
+XD vin_d vcm vcm_return vrefp vrefn ibias_d hold_d phi1 phi1_n phi1e phi1e_n phic 0 vdd 0 0 0 0 vdd 0 core
 
 * ============================================================================
 * Run

@@ -30,11 +30,12 @@ Ibias   bias_supply ibias 10u
 Vphi1   phi1   0 {vdd}
 Vphi1n  phi1_n 0 0
 Vphi1e  phi1e  0 {vdd}
+Vphi1en phi1e_n 0 0
 Vphic   phic   0 0
 Vphi2   phi2   0 0
 Vsel    sel    0 0
 
-XCORE   vin vcm vcm_return vrefp vrefn ibias hold phi1 phi1_n phi1e phic phi2 phi1 sel sel sel sel vdd 0 core
+XCORE   vin vcm vcm_return vrefp vrefn ibias hold phi1 phi1_n phi1e phi1e_n phic phi2 phi1 sel sel sel sel vdd 0 core
 XCHOLD  hold 0 cap_cmim w=25.8u l=25.8u
 
 * ============================================================================

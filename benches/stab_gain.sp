@@ -38,9 +38,25 @@ Xarray vin vcm_return inp0 inp1 inp2 inp3 inn0 inn1 inn2 inn3
 Xamp0    inp0 inn0 drive0 bias0 vdd 0 opamp_gain
 Vprobe   out0 drive0 dc 0 ac 1
 Iprobe   0    drive0 dc 0 ac 0
-Xtrack0  out0 top0 track trackb vdd 0 tgate
-Xbottom0 bottom0 vcm track 0 nswitch
-XCcmp0   out0 0 cparasitic c=50f                 $ two comparator inputs
+Xtrack0   out0 top0 track trackb vdd 0 tgate fingers=4
+Xtrackd0  out0 out0 trackb track vdd 0 tgate fingers=2
+
+* bottom-plate units and dummies
+Xbottom1  bottom0 vcm     track  0 nswitch
+Xbottom2  bottom0 vcm     track  0 nswitch
+Xbottom3  bottom0 vcm     track  0 nswitch
+Xbottom4  bottom0 vcm     track  0 nswitch
+Xbottom5  bottom0 vcm     track  0 nswitch
+Xbottom6  bottom0 vcm     track  0 nswitch
+Xbottom7  bottom0 vcm     track  0 nswitch
+Xbottom8  bottom0 vcm     track  0 nswitch
+Xbottom9  bottom0 vcm     track  0 nswitch
+Xbottom10 bottom0 vcm     track  0 nswitch
+Xdummy1   bottom0 bottom0 trackb 0 nswitch
+Xdummy2   bottom0 bottom0 trackb 0 nswitch
+Xdummyc   bottom0 trackb  cap_cmim w=1.72u l=1.72u
+
+XCcmp0    out0 0 cparasitic c=50f                $ two comparator inputs
 
 * ============================================================================
 * Channels 1 to 3

@@ -52,8 +52,20 @@ XCsum   summing 0 cparasitic c=10f
 XCs0    top0 bottom0 cap_cmim w=25.8u l=25.8u
 Xflip0  hold top0 phi2 phi2b vdd 0 tgate
 Xsum0   bottom0 summing phi2 0 sumswitch
-Xtrack0 vcm top0 phi1 phi1b vdd 0 tgate
-Xbot0   bottom0 vcm phi1 0 nswitch
+Xtrack0 vcm top0 phi1 phi1b vdd 0 tgate fingers=4
+Xbot1   bottom0 vcm     phi1  0 nswitch
+Xbot2   bottom0 vcm     phi1  0 nswitch
+Xbot3   bottom0 vcm     phi1  0 nswitch
+Xbot4   bottom0 vcm     phi1  0 nswitch
+Xbot5   bottom0 vcm     phi1  0 nswitch
+Xbot6   bottom0 vcm     phi1  0 nswitch
+Xbot7   bottom0 vcm     phi1  0 nswitch
+Xbot8   bottom0 vcm     phi1  0 nswitch
+Xbot9   bottom0 vcm     phi1  0 nswitch
+Xbot10  bottom0 vcm     phi1  0 nswitch
+Xdum1   bottom0 bottom0 phi1b 0 nswitch
+Xdum2   bottom0 bottom0 phi1b 0 nswitch
+Xdumc   bottom0 phi1b   cap_cmim w=1.72u l=1.72u
 Xflipd0 bottom0 bottom0 0 0 sumswitch
 
 * ============================================================================

@@ -266,13 +266,12 @@ that showed it.
        the sampling edge, so on the 0 dBFS slope the flag can disagree with
        the held value by 27 mV.
      - high
-     - Not closed. Seven 2 um units on the bottom plate and six fingers of
-       the track switch cut the lag to 0.84 ns at slow_hot, but their kicks
-       on the gain-stage output at the sampling edge made the comparators
-       misread it, and they were taken out (doc/failures.rst, section 6.4).
-       A charge dummy on a clock complementary to phi1e is the next step.
-     - Own row sampling_lag (skew.lag_ns, at most 1 ns), listed as open;
-       rows held_peak and held_floor.
+     - Ten 2 um units on the bottom plate and four track fingers cut the
+       lag to 0.79 ns at slow_hot. Their charge dummies close on phi1e_n,
+       the complement of phi1e, and the top plates open only after the
+       comparators have decided (doc/failures.rst, sections 6.4 and 6.8).
+     - Own row sampling_lag (skew.lag_ns, at most 1 ns); rows
+       held_peak, held_floor and function.
 
 5 Cases of the revised plan
 ===========================

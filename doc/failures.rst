@@ -665,8 +665,7 @@ about 50 fF to each of phi1 and phi1_n, and moved the sample at the
 top-plate opening by up to 3 mV, so it was not kept. The bottom-plate
 switch cannot be widened, because its lag times its input-referred
 injection is fixed near 1.9 mV ns, against 0.07 mV ns for both budgets.
-Closing the lag needs another sampling arrangement (section 6.4), and it
-is listed as open.
+Closing the lag needed charge dummies on the wide switches (section 6.8).
 
 6.3 Switch charge on the summing node
 -------------------------------------
@@ -699,9 +698,8 @@ wide track switch opened, for about 5 ns, while the comparators read it,
 and the sample was held with ovr = 0. The same run also read the Cs
 voltage 20 ns after the edge, where the top plate's own switch charge had
 moved top minus bottom by up to 9 mV (section 6.7). With up to 5 uV less
-noise margin at 125 C besides, the wide switches were taken out again, and the
-lag stays open. A dummy on a clock complementary to phi1e at the same
-instant, so that the output sees no kick, is the next step.
+noise margin at 125 C besides, the wide switches were taken out again.
+Section 6.8 gives the dummies on a complementary clock that replaced them.
 
 6.5 Charge of the flip switch
 -----------------------------
@@ -739,3 +737,83 @@ the six-finger track switch of section 6.4 that read up to 9 mV off, so
 the flip seemed to lose 12 mV that the held value never lost. The judge
 now reads the sample 0.3 ns before phi1 falls, after the bottom plate has
 opened, and the frontend deck records phi1.
+
+6.8 Sampling switches with complementary dummies
+------------------------------------------------
+
+Ten 2 um units on the bottom plate and a track switch of four fingers now
+hold the Cs lag at 0.79 ns at slow_hot and 0.33 ns at typ. clkgen drives
+the bottom-plate dummies from phi1e_n, an inverter of phi1e that rises
+50 ps after phi1e falls at typ and 110 ps at slow_hot. The units are then
+off before the dummies close, and every dummy takes its charge from the
+plate. The track dummy is a tgate of two fingers on the output side, with
+its gates on phi1_n and phi1.
+
+A dummy of half the switch width took back too much. As the units open
+they give most of their channel to vcm_return, which is driven from
+1 Ohm, so four dummy units on eight left -0.70 mV input-referred at typ.
+The next table gives the bottom-plate term of ten units for three dummies,
+from the offset_terms bench on the schematic array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Dummy
+     - typ
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - fast_hot
+   * - none
+     - +4.08 mV
+     - +3.16 mV
+     - +3.28 mV
+     - +4.80 mV
+     - +5.28 mV
+   * - four units
+     - +0.01 mV
+     - +0.32 mV
+     - +0.42 mV
+     - -0.91 mV
+     - -0.41 mV
+   * - two units and 4.4 fF
+     - +0.003 mV
+     - -0.10 mV
+     - +0.003 mV
+     - -0.30 mV
+     - +0.19 mV
+
+The dummy units take back charge that grows with the gate overdrive, and
+a capacitor from phi1e_n charge that follows vdd alone. Two units and
+4.4 fF are the least-squares fit of both to the term without a dummy over
+the five corners. The rest is a change with temperature at the fast
+corners that neither follows, against +0.35 to +0.67 mV for the single
+switch before.
+
+Between the units opening and the dummies closing the gain-stage outputs
+dip by up to 45 mV for about 60 ps at fast_cold, overshoot by 14 mV at
+0.13 ns and are back within 5 mV 0.3 ns after the edge. With the single
+switch they sat 7 to 19 mV low over the same time. The gain-1 comparator
+of the 1.05 FS/2 sample decided 1.45 ns after the edge, against 1.64 ns
+before.
+
+With the top plates still opened 3 ns after the edge, a seven-sample cut
+of frontend at fast_cold marked six samples off their ideal by up to
+12 mV, while their held values stayed within 7.3 mV. The judge reads the
+Cs voltage 0.3 ns before phi1 falls, when the comparators' kick had pulled
+the gain-8 output down by about 90 mV. The twelve devices on the bottom
+plate raise its parasitic capacitance to about 45 fF, so the bottom plate
+followed the top 4.5 % short and the Cs voltage read 4 mV low, against
+1 mV before. The top plates now open 8.8 ns after the
+edge at fast_cold, about 10.6 ns at typ and 12.8 ns at slow_hot, once the
+comparators have decided and the outputs have recovered. As they open the
+outputs still dip by up to 90 mV at fast_cold, because phi1_n lags phi1
+by about 0.3 ns, but no comparator is deciding then. A signoff sim run of
+frontend then marked no bad sample at fast_cold and at slow_hot, with the
+largest error of a sample against its ideal at -8.3 mV and -8.1 mV.
+
+The clocks carry the wider gates. phi1e drives about 230 fF, phi1e_n
+85 fF, phi1 360 fF and phi1_n 440 fF by estimate, and their drivers in
+clkgen were widened to match. The gain-stage phase margin at fast_cold fell from 62.1
+to 60.8 deg.
+

@@ -49,18 +49,20 @@ P_DRIVE = per_um(pmos, VDD, VDD / 2, PMOS_L)
 # Drivers
 # ============================================================================
 # Each driver moves its load by VDD/2 in the given time at the slow corner,
-# fast on the edge that matters and relaxed on the other. A gate of the
-# four switches is about 20 fF with its wiring and a comparator clock pin
-# 10 fF. A stack of two takes twice the width on its side.
+# fast on the edge that matters and relaxed on the other. A 2 um
+# bottom-plate unit is about 5 fF of gate, a track finger with half a
+# dummy finger about 20 fF on each of phi1 and phi1_n, and a comparator
+# clock pin 10 fF. A stack of two takes twice the width on its side.
 
 DRIVERS = [
     # name                    load     fall    rise    n stack  p stack
-    ("clkgen phi1e",          40e-15,  0.1e-9, 0.5e-9, 1,       1),   # falls at the sampling instant
-    ("clkgen phi1e_n",        12e-15,  0.5e-9, 0.1e-9, 2,       1),
+    ("clkgen phi1e",          230e-15, 0.1e-9, 0.5e-9, 1,       1),   # falls at the sampling instant
+    ("clkgen phi1e_drive",    40e-15,  0.5e-9, 0.1e-9, 2,       1),
+    ("clkgen phi1e_n",        85e-15,  0.5e-9, 0.1e-9, 1,       1),   # bottom-plate dummies close
     ("clkgen phic",           80e-15,  0.5e-9, 0.2e-9, 1,       2),   # comparators fire on its rise
     ("clkgen sampled",        10e-15,  0.5e-9, 0.5e-9, 1,       1),
-    ("clkgen phi1",           85e-15,  0.2e-9, 0.5e-9, 1,       1),   # top plates open on its fall
-    ("clkgen phi1_n",         80e-15,  0.5e-9, 0.2e-9, 1,       1),
+    ("clkgen phi1",           360e-15, 0.35e-9, 0.5e-9, 1,      1),   # top plates open on its fall
+    ("clkgen phi1_n",         440e-15, 0.5e-9, 0.4e-9, 1,       1),
     ("clkgen phi2",           30e-15,  0.3e-9, 0.3e-9, 1,       1),
     ("clkgen phi2_n",         5e-15,   0.3e-9, 0.3e-9, 2,       1),
     ("clkgen phir fall",      15e-15,  0.2e-9, 0.2e-9, 1,       1),   # S/H reset opens
@@ -116,7 +118,7 @@ RAMPS = [
     # name      delay    resistor
     ("late",    8.5e-9,  100e3),
     ("track",   8e-9,    100e3),
-    ("phi1",    3e-9,    50e3),
+    ("phi1",    8e-9,    150e3),
     ("select",  25e-9,   200e3),
     ("hold",    16.5e-9, 200e3),
 ]

@@ -30,7 +30,7 @@ Ihold   bias_supply  ibias_hold  10u
 Vtrack  track_source 0 dc 1.5 ac 1
 Rtrack  track_source vin_track 100 noisy=0
 XTRACK  vin_track vcm vcm_return vrefp vrefn ibias_track hold_track
-+       vdd 0 vdd 0 0 vdd 0 0 0 0 vdd 0 core
++       vdd 0 vdd 0 0 0 vdd 0 0 0 0 vdd 0 core
 XLTRACK hold_track 0 cap_cmim w=25.8u l=25.8u
 
 * ============================================================================
@@ -42,7 +42,7 @@ XLTRACK hold_track 0 cap_cmim w=25.8u l=25.8u
 Vhold   hold_source  0 dc 1.5 ac 1
 Rhold   hold_source vin_hold 100 noisy=0
 XHOLD   vin_hold vcm vcm_return vrefp vrefn ibias_hold hold_hold
-+       0 vdd 0 0 vdd 0 vdd 0 0 0 vdd 0 core
++       0 vdd 0 vdd 0 vdd 0 vdd 0 0 0 vdd 0 core
 XLHOLD  hold_hold 0 cap_cmim w=25.8u l=25.8u
 Rdc     hold_hold xhold.sum 1e12 noisy=0
 

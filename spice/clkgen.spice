@@ -2,7 +2,7 @@
 * clkgen.spice -- track, sample, register and hold phases from clk
 * ----------------------------------------------------------------------------
 
-.subckt clkgen clk phi1 phi1_n phi1e phic clk_sel phi2 phir vdd vss
+.subckt clkgen clk phi1 phi1_n phi1e phi1e_n phic clk_sel phi2 phir vdd vss
 
 * Each delay is an rppd resistor that discharges a cap_cmim ramp node
 * through a 1 um NMOS, read by a minimum inverter. Only the rising edge of
@@ -48,38 +48,53 @@ XMPT2 track_on   track_ramp vdd vdd sg13_hv_pmos w=1u   l=0.4u
 * apart from the flip at phi2. Both events in one time step stopped the
 * solver at reltol 1e-3. The top-plate delay starts from its own inverter,
 * so the end of phic cannot close the top plates again.
+*
+* phi1e_n is an inverter of phi1e and clocks the bottom-plate dummies. It
+* rises about 50 ps after phi1e falls, once the bottom-plate units are off,
+* so the dummies take their charge from the plates alone. In that gap the
+* outputs dip by up to 45 mV for about 60 ps at fast_cold, and they are
+* back within 5 mV 0.3 ns after the edge, while the comparators integrate.
 
-XMNE1 phi1e_n    clk        phi1e_tail vss sg13_hv_nmos w=0.5u l=0.45u  $ stack of two, relaxed edge
-XMNE2 phi1e_tail track_on   vss        vss sg13_hv_nmos w=0.5u l=0.45u
-XMPE4 phi1e_tail track_on   vdd        vdd sg13_hv_pmos w=0.5u l=0.4u   $ stack node high while track_on is low
-XMPE1 phi1e_n    clk        vdd        vdd sg13_hv_pmos w=2u   l=0.4u   $ sampling edge, 12 fF in 0.1 ns
-XMPE2 phi1e_n    track_on   vdd        vdd sg13_hv_pmos w=2u   l=0.4u
-XMNE3 phi1e      phi1e_n    vss        vss sg13_hv_nmos w=2u   l=0.45u  $ sampling edge, 40 fF in 0.1 ns
-XMPE3 phi1e      phi1e_n    vdd        vdd sg13_hv_pmos w=1u   l=0.4u
-XMNC1 phic       phi1e      vss        vss sg13_hv_nmos w=1u   l=0.45u
-XMNC2 phic       clk        vss        vss sg13_hv_nmos w=1u   l=0.45u  $ resets the comparators at the converter's sample
-XMPC1 phic       phi1e      phic_top   vdd sg13_hv_pmos w=12u  l=0.4u   $ firing edge, 80 fF in 0.2 ns through two in series
-XMPC2 phic_top   clk        vdd        vdd sg13_hv_pmos w=12u  l=0.4u
-XMNC3 phic_top   clk        vss        vss sg13_hv_nmos w=0.5u l=0.45u  $ stack node low while clk is high
-XMNF1 sampled    phi1e      vss        vss sg13_hv_nmos w=0.5u l=0.45u
-XMPF1 sampled    phi1e      vdd        vdd sg13_hv_pmos w=0.5u l=0.4u   $ 10 fF of ramp switches
+XMNE1 phi1e_drive clk         phi1e_tail vss sg13_hv_nmos w=1u   l=0.45u      $ stack of two, relaxed edge
+XMNE2 phi1e_tail  track_on    vss        vss sg13_hv_nmos w=1u   l=0.45u
+XMPE4 phi1e_tail  track_on    vdd        vdd sg13_hv_pmos w=0.5u l=0.4u       $ stack node high while track_on is low
+XMPE1 phi1e_drive clk         vdd        vdd sg13_hv_pmos w=6u   l=0.4u       $ sampling edge, 40 fF in 0.1 ns
+XMPE2 phi1e_drive track_on    vdd        vdd sg13_hv_pmos w=2u   l=0.4u
+XMNE3 phi1e       phi1e_drive vss        vss sg13_hv_nmos w=10u  l=0.45u ng=2 $ sampling edge, 230 fF in 0.1 ns
+XMPE3 phi1e       phi1e_drive vdd        vdd sg13_hv_pmos w=5u   l=0.4u
+XMND1 phi1e_n     phi1e       vss        vss sg13_hv_nmos w=2u   l=0.45u      $ relaxed edge at the start of track
+XMPD1 phi1e_n     phi1e       vdd        vdd sg13_hv_pmos w=16u  l=0.4u  ng=2 $ dummies close as the plates open, 85 fF in 0.1 ns
+XMNC1 phic        phi1e       vss        vss sg13_hv_nmos w=1u   l=0.45u
+XMNC2 phic        clk         vss        vss sg13_hv_nmos w=1u   l=0.45u      $ resets the comparators at the converter's sample
+XMPC1 phic        phi1e       phic_top   vdd sg13_hv_pmos w=12u  l=0.4u       $ firing edge, 80 fF in 0.2 ns through two in series
+XMPC2 phic_top    clk         vdd        vdd sg13_hv_pmos w=12u  l=0.4u
+XMNC3 phic_top    clk         vss        vss sg13_hv_nmos w=0.5u l=0.45u      $ stack node low while clk is high
+XMNF1 sampled     phi1e       vss        vss sg13_hv_nmos w=0.5u l=0.45u
+XMPF1 sampled     phi1e       vdd        vdd sg13_hv_pmos w=0.5u l=0.4u       $ 10 fF of ramp switches
 
 * ============================================================================
-* Top-plate clocks, phi1e delayed 3 ns
+* Top-plate clocks, phi1e delayed 10 ns
 * ============================================================================
+* The top plates open 8.8 ns after the sampling edge at fast_cold and
+* 12.8 ns at slow_hot, once the comparators have decided (1.5 ns and
+* 3.7 ns) and the outputs have recovered from their kick. Opened 3 ns after
+* the edge, the sample was read while that kick still moved the output, and
+* through the parasitics of the wider bottom-plate switches it moved the Cs
+* voltage by up to 4 mV. The reader of the ramp is twice the minimum, to
+* drive the phi1 inverters.
 
-XMPP1 phi1_ramp  sampled    vdd vdd sg13_hv_pmos w=2u   l=0.4u   $ resets the ramp
+XMPP1 phi1_ramp  sampled    vdd vdd sg13_hv_pmos w=2u   l=0.4u        $ resets the ramp
 XMNP1 phi1_tail  sampled    vss vss sg13_hv_nmos w=1u   l=0.45u
-XRP   phi1_tail  phi1_ramp  vss rppd w=0.5u l=97u                $ 50 kOhm
-XCP   phi1_ramp  vss        cap_cmim w=5.9u l=5.9u               $ 52 fF
-XMNP2 phi1_late  phi1_ramp  vss vss sg13_hv_nmos w=0.5u l=0.45u  $ minimum load on the ramp
-XMPP2 phi1_late  phi1_ramp  vdd vdd sg13_hv_pmos w=1u   l=0.4u
-XMNP3 phi1_mid   phi1_late  vss vss sg13_hv_nmos w=1u   l=0.45u
-XMPP3 phi1_mid   phi1_late  vdd vdd sg13_hv_pmos w=2u   l=0.4u
-XMNP4 phi1       phi1_late  vss vss sg13_hv_nmos w=2.5u l=0.45u  $ top plates open, 85 fF in 0.2 ns
-XMPP4 phi1       phi1_late  vdd vdd sg13_hv_pmos w=2.5u l=0.4u
-XMNP5 phi1_n     phi1_mid   vss vss sg13_hv_nmos w=1u   l=0.45u
-XMPP5 phi1_n     phi1_mid   vdd vdd sg13_hv_pmos w=6u   l=0.4u   $ top plates open, 80 fF in 0.2 ns
+XRP   phi1_tail  phi1_ramp  vss rppd w=0.5u l=291u                    $ 150 kOhm
+XCP   phi1_ramp  vss        cap_cmim w=5.9u l=5.9u                    $ 52 fF
+XMNP2 phi1_late  phi1_ramp  vss vss sg13_hv_nmos w=1u   l=0.45u       $ light load on the ramp
+XMPP2 phi1_late  phi1_ramp  vdd vdd sg13_hv_pmos w=2u   l=0.4u
+XMNP3 phi1_mid   phi1_late  vss vss sg13_hv_nmos w=2u   l=0.45u       $ drives the phi1_n inverter, 50 fF
+XMPP3 phi1_mid   phi1_late  vdd vdd sg13_hv_pmos w=4u   l=0.4u
+XMNP4 phi1       phi1_late  vss vss sg13_hv_nmos w=6u   l=0.45u ng=2  $ top plates open, 360 fF in 0.35 ns
+XMPP4 phi1       phi1_late  vdd vdd sg13_hv_pmos w=6u   l=0.4u  ng=2
+XMNP5 phi1_n     phi1_mid   vss vss sg13_hv_nmos w=3u   l=0.45u
+XMPP5 phi1_n     phi1_mid   vdd vdd sg13_hv_pmos w=18u  l=0.4u  ng=2  $ top plates open, 440 fF in 0.4 ns
 
 * ============================================================================
 * Register clock, phi1 low for 25 ns
@@ -137,7 +152,7 @@ XCW2  track_ramp  vss cparasitic c=3f
 XCW3  phi1_ramp   vss cparasitic c=3f
 XCW4  select_ramp vss cparasitic c=3f
 XCW5  hold_ramp   vss cparasitic c=3f
-XCW6  phi1e_n     vss cparasitic c=3f
+XCW6  phi1e_drive vss cparasitic c=3f
 XCW7  late        vss cparasitic c=5f
 XCW8  late_n      vss cparasitic c=5f
 XCW9  track_on    vss cparasitic c=5f

@@ -24,7 +24,7 @@ XBIAS   ibias bias0 bias1 bias2 bias3 bias_sha vdd vss bias
 * ============================================================================
 
 XCLKUP  clk     clk_hv     clk_hv_n vddd vdd vss lvl_up
-XCLKGEN clk_hv  phi1 phi1_n phi1e phic clk_sel phi2 phir vdd vss clkgen
+XCLKGEN clk_hv  phi1 phi1_n phi1e phi1e_n phic clk_sel phi2 phir vdd vss clkgen
 XSELCK  clk_sel clk_sel_lv vddd vss lvl_down
 
 * ============================================================================
@@ -32,13 +32,13 @@ XSELCK  clk_sel clk_sel_lv vddd vss lvl_down
 * ============================================================================
 
 XCH0 inp0 inn0 out0 top0 bottom0 vcm_return sum hold high low
-+    phi1 phi1_n phi1e phic phi2 sel0 flag0 flag4 bias0 vdd vss channel
++    phi1 phi1_n phi1e phi1e_n phic phi2 sel0 flag0 flag4 bias0 vdd vss channel
 XCH1 inp1 inn1 out1 top1 bottom1 vcm_return sum hold high low
-+    phi1 phi1_n phi1e phic phi2 sel1 flag1 flag5 bias1 vdd vss channel
++    phi1 phi1_n phi1e phi1e_n phic phi2 sel1 flag1 flag5 bias1 vdd vss channel
 XCH2 inp2 inn2 out2 top2 bottom2 vcm_return sum hold high low
-+    phi1 phi1_n phi1e phic phi2 sel2 flag2 flag6 bias2 vdd vss channel
++    phi1 phi1_n phi1e phi1e_n phic phi2 sel2 flag2 flag6 bias2 vdd vss channel
 XCH3 inp3 inn3 out3 top3 bottom3 vcm_return sum hold high low
-+    phi1 phi1_n phi1e phic phi2 sel3 flag3 flag7 bias3 vdd vss channel
++    phi1 phi1_n phi1e phi1e_n phic phi2 sel3 flag3 flag7 bias3 vdd vss channel
 
 XSHA sum hold vcm phir phi2 bias_sha vdd vss sha
 
@@ -67,11 +67,12 @@ XSEL3   sel3_lv sel3 sel3_n vddd vdd vss lvl_up
 * Wire loads
 * ============================================================================
 
-XCWE    phi1e vss cparasitic c=20f    $ one net to all four bottom-plate switches
-XCWC    phic  vss cparasitic c=25f    $ eight comparator clocks
-XCWT1   phi1  vss cparasitic c=20f
-XCWT2   phi1_n vss cparasitic c=20f
-XCWH    high  vss cparasitic c=10f
-XCWL    low   vss cparasitic c=10f
+XCWE    phi1e   vss cparasitic c=30f    $ one net along 40 bottom-plate units
+XCWEN   phi1e_n vss cparasitic c=25f    $ one net along 8 dummy units and 4 capacitors
+XCWC    phic    vss cparasitic c=25f    $ eight comparator clocks
+XCWT1   phi1    vss cparasitic c=30f    $ six tgate fingers a channel
+XCWT2   phi1_n  vss cparasitic c=30f
+XCWH    high    vss cparasitic c=10f
+XCWL    low     vss cparasitic c=10f
 
 .ends kinrange
