@@ -9,7 +9,7 @@ GMID    := build/gmid
 TABLES  := $(GMID)/sg13_hv_nmos_tt_27C.pkl $(GMID)/sg13_hv_pmos_tt_27C.pkl
 JOBS    ?= $(shell nproc)
 
-.PHONY: all venv gmid size rtl layout plot demo test unit signoff crossed offset-terms clean
+.PHONY: all venv gmid size rtl layout plot datasheet demo test unit signoff crossed offset-terms clean
 
 all: venv gmid rtl layout
 
@@ -82,6 +82,14 @@ crossed: all
 # Systematic offset terms one by one, outside CI
 offset-terms: all
 	signoff run sweeps/offset_terms.toml
+
+# Datasheet curves from a signoff run of signoff/kinrange.toml, named by RUN
+SIGNOFF_RUN ?= build/signoff/kinrange
+RUN         ?= the run in $(SIGNOFF_RUN)
+
+datasheet: all
+	$(PY) doc/plots.py $(SIGNOFF_RUN) --run "$(RUN)"
+	$(PY) doc/corners.py $(SIGNOFF_RUN)/spec/values.csv --run "$(RUN)" > build/corners.rst
 
 demo: all
 	signoff sim sweeps/demo.toml demo --corner typ --out build/demo

@@ -88,7 +88,8 @@ def crossing(table, name, level, after, before):
 # ============================================================================
 # Each Cs voltage is read 0.3 ns before phi1 falls, once the bottom plate
 # has opened, as the frontend judge reads it. hold is read 10 ns before the
-# next rising clk edge.
+# next rising clk edge. vcm_return is taken as the bottom plates open,
+# where the model samples it: their charge kicks it by about 1 mV there.
 
 def read_samples(table, count, vdd):
     samples = []
@@ -96,14 +97,15 @@ def read_samples(table, count, vdd):
         edge = (SAMPLE_NS + n * PERIOD_NS) * 1e-9
         top_open = falling_edge(table, "v(phi1)", vdd / 2.0, edge)
         read = top_open - 0.3e-9
+        aperture = falling_edge(table, "v(phi1e)", vdd / 2.0, edge) - edge
         samples.append({
             "input": value_at(table, "v(vin)", edge) - value_at(table, "v(vcm_return)", edge),
             "slope": (value_at(table, "v(vin)", edge + 1e-9) - value_at(table, "v(vin)", edge - 1e-9)) / 2e-9,
-            "return": value_at(table, "v(vcm_return)", edge),
+            "return": value_at(table, "v(vcm_return)", edge + aperture),
             "cs": [value_at(table, f"v(xcore.top{k})", read) - value_at(table, f"v(xcore.bottom{k})", read)
                    for k in range(4)],
             "hold": value_at(table, "v(hold)", edge + READ_NS * 1e-9),
-            "aperture": falling_edge(table, "v(phi1e)", vdd / 2.0, edge) - edge,
+            "aperture": aperture,
         })
     return samples
 
