@@ -38,7 +38,9 @@ def limits(config):
 
 
 def read_values(path):
-    """Figures of spec/values.csv by row and corner, in the order of the file."""
+    """Figures of spec/values.csv by row and corner, in the order of the file.
+
+    A mismatch row gives both ends of its 3-sigma band at each corner."""
     try:
         with open(path, newline="") as handle:
             records = list(csv.DictReader(handle))
@@ -52,7 +54,7 @@ def read_values(path):
         if corner not in CORNERS:
             raise TableError(f"{path}: unknown corner in '{record['where']}'")
         entry = table.setdefault(record["row"], {"netlist": record["netlist"], "corners": {}})
-        entry["corners"][corner] = record["value"]
+        entry["corners"].setdefault(corner, []).append(record["value"])
     return table
 
 
@@ -66,12 +68,13 @@ def rst(table, rows, run):
         limit = f"{row['limit']} {row['unit']}".strip() + (" (stretch)" if row["stretch"] else "")
         lines += [f"   * - {name}", f"     - {limit}"]
         for corner in CORNERS:
-            value = entry["corners"].get(corner, "")
-            try:
-                value = f"{float(value):.4g}"
-            except ValueError:
-                pass
-            lines.append(f"     - {value}")
+            shown = []
+            for value in entry["corners"].get(corner, []):
+                try:
+                    shown.append(f"{float(value):.4g}")
+                except ValueError:
+                    shown.append(value)
+            lines.append(f"     - {' to '.join(shown)}".rstrip())
         lines.append(f"     - {entry['netlist']}")
     return "\n".join(lines) + f"\n\nFigures of {run}.\n"
 

@@ -200,8 +200,9 @@ that showed it.
        rising clk edge, soft flip-switch edges, and no floating stack node
        or comparator drain (doc/failures.rst, sections 2.7, 4.7 to 4.10 and
        5.12). In part: a four-period frontend cut runs through at reltol
-       1e-3 at typ but still stops at fast_cold, so every run is signed off
-       at 1e-4 (section 5.13).
+       1e-3 at all five corners, but the full benches still stop there where
+       a Newton iterate carries a switch-gate overshoot into the floating
+       plates, so every run is signed off at 1e-4 (sections 5.13 and 5.16).
      - Every whole-circuit bench at five corners; the simulation time in
        the README; listed as open (convergence, sim-time).
    * - C2
@@ -238,14 +239,20 @@ that showed it.
        -1.00 mV input-referred, which only cancel.
      - medium
      - In part. The flip bottom switch and the S/H reset switch are of
-       minimum width (sumswitch), and an equal dummy on the bottom plate
-       returns the flip switch's charge (doc/failures.rst, sections 6.3 and
-       6.5). The bench offset_terms shows each term on its own. The flip and
-       track terms are met. The gain stage (-0.40 mV at typ, -0.58 mV at
-       fast_hot), the bottom-plate switch and the S/H reset stay over their
-       limits. The mean shift of the mismatch draws is stated in the README.
+       minimum width (sumswitch), a dummy on the bottom plate returns the
+       flip switch's charge and a half-width dummy on the summing node,
+       clocked by phi2, that of the S/H reset (doc/failures.rst, sections
+       6.3, 6.5 and 6.6). A resistor under the mirror diode of the gain
+       stage balances its drain voltages (section 1.4). The bench
+       offset_terms shows each term on its own: the gain stage reads
+       -0.035 to -0.122 mV, the S/H reset +0.007 to +0.018 mV, and the flip
+       and track terms stay under 0.011 mV. The bottom-plate switch reads
+       under 0.004 mV at typ and slow_hot but -0.10 mV at slow_cold,
+       -0.30 mV at fast_cold and +0.19 mV at fast_hot (section 6.8). The
+       mean shift of the mismatch draws is stated in the README.
      - Rows of sweeps/offset_terms.toml, outside CI on the schematic array;
-       rows offset and offset_stretch; listed as open.
+       rows offset and offset_stretch; the bottom-plate term is listed as
+       open.
    * - C6
      - At fast_cold an input of 1.05 FS/2 was held at 0.992 V with ovr = 0.
      - high

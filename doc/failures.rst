@@ -187,7 +187,7 @@ now takes the measured capacitance and picks the least tap-0 resistance
 that keeps the first-moment skew under 0.25 ns (R + R/6, then R on tap 1).
 
 3.2 Channel-dependent error through the return pin
----------------------------------------------------
+--------------------------------------------------
 
 With the bottom plates on the quiet vcm, as first drawn, the sample of
 channel k was 8 a (x - v) / 2^k + v, where v is the drop across the
@@ -346,7 +346,7 @@ its estimated wire inside the cell, and the six failing runs that were
 tried again went through.
 
 4.10 Floating middle nodes of series stacks
-------------------------------------------
+-------------------------------------------
 
 The NAND and NOR gates of clkgen and swdrv left the node between their two
 series devices without any DC path whenever both were off, which is most
@@ -606,7 +606,7 @@ attempts. The budget is listed as open until the circuit runs at 1e-3 at
 every corner.
 
 5.16 Solver stops at reltol 1e-3 traced to the floating plates
----------------------------------------------------------------
+--------------------------------------------------------------
 
 On the circuit of commit 79fa63d the four-period frontend cut at reltol
 1e-3 ran through at all five corners, at about 12 CPU-s a period, but the
@@ -642,7 +642,7 @@ sources. Every run stays signed off at reltol 1e-4.
 ========================
 
 6.1 Ramp judged with the wrong delay
------------------------------------
+------------------------------------
 
 The sample on the steep ramp through the gain-8 threshold read 12.6 and
 25.8 mV low at fast_hot and slow_hot. The judge took the delay to the

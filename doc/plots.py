@@ -37,7 +37,7 @@ class PlotError(Exception):
 # ============================================================================
 
 def read_values(path):
-    """Numeric figures of spec/values.csv by row and corner."""
+    """Numeric figures of spec/values.csv by row and corner, both ends of a 3-sigma band."""
     try:
         with open(path, newline="") as handle:
             rows = list(csv.DictReader(handle))
@@ -53,7 +53,7 @@ def read_values(path):
         except ValueError:
             continue
         figures.setdefault(row["row"], {"unit": row["unit"], "netlist": row["netlist"], "corners": {}})
-        figures[row["row"]]["corners"][corner] = value
+        figures[row["row"]]["corners"].setdefault(corner, []).append(value)
     return figures
 
 
@@ -66,8 +66,11 @@ def plot_rows(figures, limits, run, out):
     figure, axes = plt.subplots(lines, columns, figsize=(10, 2.1 * lines), squeeze=False)
     for axis, name in zip(axes.flat, names):
         corners = [corner for corner in CORNERS if corner in figures[name]["corners"]]
-        values = [figures[name]["corners"][corner] for corner in corners]
-        axis.plot(range(len(corners)), values, "o-", color="tab:blue")
+        ends = max(len(figures[name]["corners"][corner]) for corner in corners)
+        for end in range(ends):
+            values = [figures[name]["corners"][corner][min(end, len(figures[name]["corners"][corner]) - 1)]
+                      for corner in corners]
+            axis.plot(range(len(corners)), values, "o-", color="tab:blue")
         for bound in limits[name]:
             axis.axhline(bound, color="tab:red", linewidth=1)
         axis.set_xticks(range(len(corners)))

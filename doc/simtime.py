@@ -60,6 +60,9 @@ def collect(spec, benches):
         runs = []
         for run_dir in sorted(bench_dir.iterdir()):
             log = run_dir / "run.log"
+            if not log.is_file() and (run_dir / "command.log").is_file():
+                runs.append({"corner": run_dir.name, "untimed": True, "command": True})
+                continue
             if not log.is_file():
                 raise TimeError(f"{run_dir}: no run.log")
             text = log.read_text(errors="replace")

@@ -26,11 +26,11 @@ class Corners(unittest.TestCase):
 
     def test_known_values(self):
         table = corners.read_values(CASES / "corner_values.csv")
-        self.assertEqual(table["offset"]["corners"], {"slow_hot": "-2.4152", "typ": "-2.176"})
-        self.assertEqual(table["noise"]["corners"], {"fast_cold": "88.27"})
+        self.assertEqual(table["offset"]["corners"], {"slow_hot": ["-2.4152", "1.9"], "typ": ["-2.176"]})
+        self.assertEqual(table["noise"]["corners"], {"fast_cold": ["88.27"]})
         text = corners.rst(table, corners.limits(ROOT / "signoff" / "kinrange.toml"), "the run")
         self.assertIn("at least -4, at most 4 mV", text)
-        self.assertIn("     - -2.415", text)
+        self.assertIn("     - -2.415 to 1.9", text)
         self.assertIn("Figures of the run.", text)
 
     def test_missing_and_garbled(self):
@@ -46,7 +46,7 @@ class Corners(unittest.TestCase):
             corners.read_values(unknown)
 
     def test_row_in_no_configuration(self):
-        table = {"made_up_row": {"netlist": "schematic", "corners": {"typ": "1"}}}
+        table = {"made_up_row": {"netlist": "schematic", "corners": {"typ": ["1"]}}}
         with self.assertRaises(corners.TableError):
             corners.rst(table, {}, "the run")
 

@@ -83,6 +83,16 @@ class SimulationTime(unittest.TestCase):
         (self.folder / "frontend" / "typ").mkdir(parents=True)
         self.assertEqual(simtime.main([str(self.folder)]), 1)
 
+    def test_command_bench_untimed(self):
+        make_spec(self.folder, [("frontend", "typ", "simtime_run.log"), ("sine93k", "typ", "simtime_run.log")])
+        (self.folder / "model" / "typ").mkdir(parents=True)
+        (self.folder / "model" / "typ" / "command.log").write_text("gain8_diff_mv = 0.5\n")
+        table = simtime.collect(self.folder, ["frontend", "sine93k"])
+        self.assertEqual(table["model"], [{"corner": "typ", "untimed": True, "command": True}])
+        lines, total, untimed = simtime.bench_rows(table)
+        self.assertIn("| model | 1 | not timed | |", lines)
+        self.assertEqual(untimed, ["model"])
+
 
 if __name__ == "__main__":
     unittest.main()

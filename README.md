@@ -42,53 +42,53 @@ The table lists the pins of the top level, spice/kinrange.spice. Each clock peri
 
 ### 2.1 Front end
 
-The table gives every row of the specification and the project's own rows with the worst figure of the CI run of commit 389d277 on a clean clone, its corner, its margin to the nearer limit in the row's unit, and its status. Every bench of the front end simulates the extracted netlist of the drawn array, a capacitance-only extraction made by signoff in that run, with every other block on its schematic. signoff therefore writes "on the schematic" for every row, since the other blocks are not drawn. signoff/pending lists each row that is not met with its reason, and the run ended SIGNOFF OPEN.
+The table gives every row of the specification and the project's own rows with the worst figure of the CI run of commit 1d7c797 on a clean clone, its corner, its margin to the nearer limit in the row's unit, and its status. Every bench of the front end simulates the extracted netlist of the drawn array, a capacitance-only extraction made by signoff in that run, with every other block on its schematic, and the rows model_agreement and snr come from the real-number model with parameters from that run's transistor benches. signoff writes "on the schematic" for every transistor row, since the other blocks are not drawn. Every binding row is met, and the run ended SIGNOFF PASS. doc/datasheet.rst gives every row at every corner.
 
-Made by doc/results.py from the report of the CI run of commit 389d277 on a clean clone.
+Made by doc/results.py from the report of the CI run of commit 1d7c797 on a clean clone.
 
 | Row | Figure | Limit | Margin | Unit | Where | Status |
 |---|---|---|---|---|---|---|
 | function_typ | 0 | at most 0 | 0 | samples | typ | met on the schematic |
 | function | 0 | at most 0 | 0 | samples | typ | met on the schematic |
-| held_peak | 0.9573 | at most 1 | 0.0427 | FS/2 | slow_hot | met on the schematic |
-| held_floor | 0.4871 | at least 0.45 | 0.0371 | FS/2 | slow_hot | met on the schematic |
-| gain_ratio | -0.44999 | at least -0.5, at most 0.5 | 0.05001 | % | slow_hot, 3sigma of 30 samples | met on the schematic |
-| offset | -2.4152 | at least -4, at most 4 | 1.585 | mV | slow_hot, 3sigma of 30 samples | met on the schematic |
-| settling | 0.0027635 | at most 0.05 | 0.04724 | % | fast_hot | met on the schematic |
-| skew | 0.14557 | at most 1 | 0.8544 | ns | slow_cold | met on the schematic |
-| noise | 88.269 | at most 100 | 11.73 | uV rms | fast_cold temp=125 | met on the schematic |
-| supply_current | 0.8086 | at most 1.6 | 0.7914 | mA | typ | met on the schematic |
-| gain_stage_stability | 62.118 | at least 45 | 17.12 | deg | fast_cold | met on the schematic |
-| sha_stability | 68.381 | at least 45 | 23.38 | deg | fast_hot | met on the schematic |
-| model_agreement |  | at most 2 |  | mV |  | not measured |
-| snr |  | at least 55 |  | dB |  | not measured (stretch) |
-| offset_stretch | -2.4152 | at least -2, at most 2 | -0.4152 | mV | slow_hot, 3sigma of 30 samples | missed on the schematic (stretch) |
-| logic_bench |  | at most 0 |  | checks |  | not measured |
-| logic_reset |  | at most 0 |  | outputs |  | not measured |
-| flow_violations |  | at most 0 |  | violations |  | not measured |
-| flow_setup_slack |  | at least 0 |  | ns |  | not measured |
-| flow_hold_slack |  | at least 0 |  | ns |  | not measured |
-| recovery | 0.84957 | at most 2 | 1.15 | mV | slow_hot | met on the schematic |
-| hold_drift | 0.086754 | at most 0.5 | 0.4132 | mV | fast_hot | met on the schematic |
-| reset_hold | 0.43179 | at least 0 | 0.4318 | V | slow_cold | met on the schematic |
+| held_peak | 0.95732 | at most 1 | 0.04268 | FS/2 | slow_hot | met on the schematic |
+| held_floor | 0.49798 | at least 0.45 | 0.04798 | FS/2 | slow_hot | met on the schematic |
+| gain_ratio | -0.44883 | at least -0.5, at most 0.5 | 0.05117 | % | slow_hot, 3sigma of 30 samples | met on the schematic |
+| offset | -2.2784 | at least -4, at most 4 | 1.722 | mV | slow_hot, 3sigma of 30 samples | met on the schematic |
+| settling | 0.0023284 | at most 0.05 | 0.04767 | % | fast_hot | met on the schematic |
+| skew | 0.14493 | at most 1 | 0.8551 | ns | slow_cold | met on the schematic |
+| noise | 92.232 | at most 100 | 7.768 | uV rms | fast_cold temp=125 | met on the schematic |
+| supply_current | 0.81047 | at most 1.6 | 0.7895 | mA | typ | met on the schematic |
+| gain_stage_stability | 60.573 | at least 45 | 15.57 | deg | fast_cold | met on the schematic |
+| sha_stability | 68.368 | at least 45 | 23.37 | deg | fast_hot | met on the schematic |
+| model_agreement | 0.8435 | at most 2 | 1.156 | mV | fast_hot | met on the schematic |
+| snr | 53.29 | at least 55 | -1.71 | dB | fast_cold | missed on the schematic (stretch) |
+| offset_stretch | -2.2784 | at least -2, at most 2 | -0.2784 | mV | slow_hot, 3sigma of 30 samples | missed on the schematic (stretch) |
+| logic_bench | 0 | at most 0 | 0 | checks | typ | met |
+| logic_reset | 0 | at most 0 | 0 | outputs | typ | met |
+| flow_violations | 0 | at most 0 | 0 | violations | typ | met |
+| flow_setup_slack | 8.2369 | at least 0 | 8.237 | ns | typ | met |
+| flow_hold_slack | 0.1205 | at least 0 | 0.1205 | ns | typ | met |
+| recovery | 1.0957 | at most 2 | 0.9043 | mV | slow_hot | met on the schematic |
+| hold_drift | 0.089285 | at most 0.5 | 0.4107 | mV | slow_hot | met on the schematic |
+| reset_hold | 0.43422 | at least 0 | 0.4342 | V | slow_hot | met on the schematic |
 | reset_marks | 0 | at most 0 | 0 | samples | typ | met on the schematic |
-| sampling_lag | 5.4174 | at most 1 | -4.417 | ns | slow_hot | missed on the schematic |
+| sampling_lag | 0.78898 | at most 1 | 0.211 | ns | slow_hot | met on the schematic |
 
-Against the CI run of commit 5faf3bf, which simulated the schematic array with estimated wire loads, the offset row lost 0.14 mV of margin at slow_hot (-2.42 against -2.28 mV), the gain ratio 0.007 % (-0.450 against -0.443 %) and the gain-stage phase margin 1.6 deg (62.1 against 63.7 deg at fast_cold), the noise figure moved from 87.6 to 88.3 uV, and settling from 0.00006 to 0.0028 % at fast_hot, still 0.047 % inside its limit. The gain ratio reads the same on the layout and on the schematic without mismatch, within 1e-5 %, and the extracted netlist numbers its devices differently, so its 30 mismatch draws differ from the schematic's. The rows held_peak, held_floor and hold_drift have their first figure at typ in this run, since sine93k at typ now runs through (doc/failures.rst, section 5.12). The row sampling_lag is the project's own guard of the Cs lag, which stays open (doc/failures.rst, section 6.4). At the end of the run's notes signoff reports that the operating point of stab_gain converged only through ngspice's transient fallback. The extracted array holds one floating net for each resistor body, and the figure of that bench was still read.
+Against the CI run of commit 389d277 the sampling switches, their dummies and the later top-plate opening of section 6.8 of doc/failures.rst closed the row sampling_lag (0.79 ns at slow_hot against 5.42 ns), and the offset gained 0.14 mV of margin and the gain ratio 0.001 %. The noise figure rose from 88.3 to 92.2 uV at fast_cold, and the gain-stage phase margin fell from 62.1 to 60.6 deg, so against the figures of the CI run of commit 5faf3bf (87.6 uV) the noise lost 4.6 uV of margin. The stretch rows snr and offset_stretch are missed at some corners and gate nothing. At the end of the run's notes signoff reports that the operating points of noise, stab_gain and stab_sha converged only through ngspice's transient fallback. The extracted array holds one floating net for each resistor body, and the figures of those benches were still read.
 
-Over the 30 mismatch draws of that run the mean offset sits -0.22 to -0.27 mV from the nominal offset at every corner. The nominal figures come from the run of sweeps/offset_terms.toml on the circuit of commit 389d277 with the schematic array, so the shift holds the kit's draws and the small difference of the two arrays together.
+Over the 30 mismatch draws of that run the mean offset sits +0.06 to +0.08 mV from the nominal offset at every corner. The nominal figures come from the signoff sim runs of sweeps/offset_terms.toml on the same circuit with the schematic array, so the shift holds the kit's draws and the small difference of the two arrays together.
 
 ### 2.2 Offset terms
 
-The table gives each systematic offset term of the gain-8 channel on its own, input-referred, from `make offset-terms` (sweeps/offset_terms.toml) on the circuit of commit 389d277 with the schematic array, at the worst corner of each. The bench swaps one switch position at a time for an ideal switch. It runs outside CI, since with seven extracted arrays it stops at the first sampling edge (doc/failures.rst, section 5.14).
+The table gives each systematic offset term of the gain-8 channel on its own, input-referred, from signoff sim runs of the bench offset_terms (sweeps/offset_terms.toml, `make offset-terms`) at each of the five corners on the circuit of commit 1d7c797 with the schematic array, at the worst corner of each. The bench swaps one switch position at a time for an ideal switch. It runs outside CI, since with seven extracted arrays it stops at the first sampling edge (doc/failures.rst, section 5.14).
 
 | Term | Worst figure | Corner | Range over corners | Limit | Status |
 |---|---|---|---|---|---|
-| Gain stage, opamp_gain | -0.582 mV | fast_hot | -0.34 to -0.58 mV | 0.2 mV | missed |
-| Bottom-plate switch | +0.674 mV | fast_hot | +0.35 to +0.67 mV | 0.1 mV | missed |
-| Top-plate track switch | -0.003 mV | fast_hot | -0.001 to -0.003 mV | 0.1 mV | met |
-| Flip switches, with the flip dummy | +0.0003 mV | fast_hot | under 0.001 mV | 0.1 mV | met |
-| S/H reset switch | +0.176 mV | fast_cold | +0.09 to +0.18 mV | 0.1 mV | missed |
+| Gain stage, opamp_gain | -0.122 mV | fast_hot | -0.035 to -0.122 mV | 0.2 mV | met |
+| Bottom-plate switches, with their dummies | -0.304 mV | fast_cold | -0.304 to +0.195 mV | 0.1 mV | missed at slow_cold, fast_cold and fast_hot |
+| Top-plate track switch, with its dummy | +0.011 mV | fast_cold | under 0.011 mV | 0.1 mV | met |
+| Flip switches, with the flip dummy | +0.0002 mV | fast_hot | under 0.001 mV | 0.1 mV | met |
+| S/H reset switch, with its dummy | +0.018 mV | fast_cold | +0.007 to +0.018 mV | 0.1 mV | met |
 
 ### 2.3 Matched array
 
@@ -103,7 +103,7 @@ The ladder, the four feedback dividers and the four sampling capacitors are draw
 
 ### 2.4 Crossed corners
 
-The block benches also ran once at six crossings of transistors against passives, supply and temperature (sweeps/crossed.toml, `make crossed`), in signoff sim runs on the schematic of the circuits of commit 0d2eb79, before the switch and wire-load changes of commits 8adb9b8 and 5faf3bf and before the array was drawn. Every row was met at every crossing. The next table gives the worst figure of each row there.
+The block benches also ran once at six crossings of transistors against passives, supply and temperature (sweeps/crossed.toml, `make crossed`), in signoff sim runs on the schematic of the circuits of commit 0d2eb79, before the switch and wire-load changes of commits 8adb9b8 and 5faf3bf, before the array was drawn and before the sampling switches, their dummies and the mirror resistor of the gain stage of commit 1d7c797. They were not run again on that circuit, apart from operating points of the gain stage at the crossings (doc/failures.rst, section 1.4). Every row was met at every crossing. The next table gives the worst figure of each row there.
 
 | Row | Worst figure | Crossing |
 |---|---|---|
@@ -119,43 +119,51 @@ At ff_wcs_hot_low the floor of the gain stage's lower clamp rises to 0.324 V, so
 
 ## 3 Simulation time
 
-Every run is signed off at reltol 1e-4 with the KLU solver, and ngspice's other tolerances stay at their defaults (signoff/kinrange.toml). The reason is no longer the held value's accuracy but the circuit's robustness at 1e-3. In signoff sim runs of settle at typ on the circuit of commit 389d277, reltol 1e-3 held the two samples within 0.014 mV and 0.004 mV of a run at 1e-4, inside the 0.05 mV that the held value allows for the solver. A four-period frontend cut at 1e-3 runs through at typ but stops at fast_cold where the hold ramp fires phi2 (doc/failures.rst, sections 4.10 and 5.13).
+Every run is signed off at reltol 1e-4 with the KLU solver, and ngspice's other tolerances stay at their defaults (signoff/kinrange.toml). The reason is the circuit's robustness at 1e-3, not the held value's accuracy. In signoff sim runs of settle at typ on the circuit of commit 389d277, reltol 1e-3 held the two samples within 0.014 mV and 0.004 mV of a run at 1e-4, inside the 0.05 mV that the held value allows for the solver. On the circuit of commit 79fa63d a four-period frontend cut at 1e-3 ran through at all five corners at about 12 CPU-s a period, but sine93k stopped at fast_cold, slow_hot and typ and frontend at fast_cold, where a Newton iterate carried a switch-gate overshoot into the floating sampling plates (doc/failures.rst, section 5.16).
 
-The table gives the cost of the whole-circuit transients in the CI run of commit 389d277, made by doc/simtime.py from ngspice's rusage in each run's log, with about eight runs sharing eight cores.
+The table gives the cost of the whole-circuit transients in the CI run of commit 1d7c797, made by doc/simtime.py from ngspice's rusage in each run's log, with about eight runs sharing eight cores.
 
 | Bench | Corner | Periods | CPU-s | CPU-s per period | Iterations per accepted point |
 |---|---|---|---|---|---|
-| frontend | typ | 21 | 876 | 41.7 | 4.94 |
-| frontend | slow_cold | 21 | 891 | 42.4 | 4.99 |
-| frontend | slow_hot | 21 | 803 | 38.3 | 4.90 |
-| frontend | fast_cold | 21 | 908 | 43.2 | 4.98 |
-| frontend | fast_hot | 21 | 825 | 39.3 | 4.93 |
-| sine93k | typ | 40 | 1493 | 37.3 | 5.04 |
-| sine93k | slow_cold | 40 | 1536 | 38.4 | 5.08 |
-| sine93k | slow_hot | 40 | 1425 | 35.6 | 5.03 |
-| sine93k | fast_cold | 40 | 1555 | 38.9 | 5.07 |
-| sine93k | fast_hot | 40 | 1357 | 33.9 | 5.03 |
+| frontend | fast_cold | 21 | 915 | 43.6 | 5.01 |
+| frontend | fast_hot | 21 | 816 | 38.8 | 4.96 |
+| frontend | slow_cold | 21 | 903 | 43.0 | 4.99 |
+| frontend | slow_hot | 21 | 793 | 37.8 | 4.95 |
+| frontend | typ | 21 | 852 | 40.5 | 4.98 |
+| sine93k | fast_cold | 40 | 1659 | 41.5 | 5.10 |
+| sine93k | fast_hot | 40 | 1497 | 37.4 | 5.07 |
+| sine93k | slow_cold | 40 | 1675 | 41.9 | 5.09 |
+| sine93k | slow_hot | 40 | 1506 | 37.6 | 5.06 |
+| sine93k | typ | 40 | 1643 | 41.1 | 5.08 |
 
-The next table gives the time of each bench in that run, summed over its corners and mismatch samples. The AC and noise benches print no rusage and are not counted.
+The next table gives the time of each bench in that run, summed over its corners and mismatch samples. The AC and noise benches print no rusage, and the command benches model, logic and flow run their own tools, so none of them is counted.
 
 | Bench | Runs | CPU-s | Longest run, s |
 |---|---|---|---|
-| sine93k | 5 | 7366 | 1555 |
-| frontend | 5 | 4303 | 908 |
-| offset | 150 | 3954 | 33 |
-| reset | 5 | 710 | 150 |
-| settle | 5 | 654 | 143 |
-| recovery | 5 | 500 | 107 |
-| supply | 1 | 237 | 237 |
-| all timed runs | 176 | 17723 | |
+| flow | 1 | not timed | |
+| frontend | 5 | 4279 | 915 |
+| logic | 1 | not timed | |
+| model | 5 | not timed | |
+| noise | 5 | not timed | |
+| offset | 150 | 4244 | 40 |
+| ratio | 150 | not timed | |
+| recovery | 5 | 543 | 125 |
+| reset | 5 | 805 | 173 |
+| settle | 5 | 652 | 142 |
+| sine93k | 5 | 7980 | 1675 |
+| skew | 5 | not timed | |
+| stab_gain | 5 | not timed | |
+| stab_sha | 5 | not timed | |
+| supply | 1 | 240 | 240 |
+| all timed | 353 | 18744 | |
 
-The timed runs took 295 CPU-minutes. The budget of 20 CPU-s per period and 4 iterations per accepted point is missed by about a factor of two, and signoff/pending lists it (sim-time). A profile of a frontend cut puts 60 % of the time in the PSP evaluation of the MOS devices, and 855 of the about 940 accepted points of a period fall in the 140 ns after the two clock edges, where some forty events follow one another (doc/failures.rst, section 5.15). At reltol 1e-3 the same cut costs about 20 CPU-s a period at typ.
+The timed runs took 312 CPU-minutes. The budget of 20 CPU-s per period and 4 iterations per accepted point is missed by about a factor of two, and signoff/pending lists it (sim-time). A profile of one period at typ puts 322 accepted and 98 rejected points in the 10 ns after the sampling edge, where the eight comparators regenerate, and about 600 points in the 30 ns after the rising edge, and 40 % of all attempted points are rejected, with or without the controller's cosimulation (doc/failures.rst, sections 5.15 and 5.16).
 
-The CI run of commit 389d277 on a clean clone took 2971 s for `make test`, or 50 minutes, on eight cores, against the 45 minutes it may take and the 30 it aims at. Its spec check took 2619 s, the planted faults 269 s, and the array's configuration under a minute. A second CI run, of commit 9935338 on a fresh clone with an empty HOME, gave the same row figures with `make test` in 2772 s, or 46 minutes (spec 2440 s, faults 253 s), at 33.7 CPU-s per period for sine93k and 36.3 for frontend at typ. The critical path is sine93k, 40 periods at each corner, now that its run at typ runs through, and the 150 mismatch runs of offset.
+The CI run of commit 1d7c797 on a clean clone with an empty HOME took 6348 s for `make test`, or 106 minutes, on eight cores, against the 45 minutes it may take and the 30 it aims at. Its spec check took 3628 s, and the four planted faults 2640 s, most of it the model fault, whose bench runs the core's record and four SNR records at each corner. The array's configuration took under a minute. After that run, the commit that adds doc/datasheet.rst and its plots changed only documents, the generators doc/plots.py, doc/corners.py and doc/simtime.py with their unit tests, and the texts of signoff/pending. The unit tests passed on it, and .ci/run was not run again.
 
 ## 4 Sign-off
 
-kinrange needs the `signoff` command, which judges what the project builds: it runs the benches at every corner and mismatch sample, holds each figure to the locked limits in signoff/kinrange.limits.toml, and plants the faults listed in the configurations. Only SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending with its reason. In the CI run of commit 389d277 the front end ended SIGNOFF OPEN and the array SIGNOFF PASS, so kinrange is not signed off.
+kinrange needs the `signoff` command, which judges what the project builds: it runs the benches at every corner and mismatch sample, holds each figure to the locked limits in signoff/kinrange.limits.toml, and plants the faults listed in the configurations. Only SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending with its reason. In the CI run of commit 1d7c797 both the front end and the array ended SIGNOFF PASS. signoff/pending still lists the budgets of the design plan that are not met (simulation time, robustness at reltol 1e-3 and one offset term), which are the project's own items and gate no check.
 
 The table gives the planted faults and what caught them in that run.
 
@@ -164,8 +172,8 @@ The table gives the planted faults and what caught them in that run.
 | swapped_low_comparator | every cmp_lo wired with its inputs swapped, as cmp_hi is | reset_marks, 2 bad marks at every corner |
 | gated_reset_select | the gain-1 select and ovr gated by the valid flip-flop like the other selects | reset_marks, 2 bad marks at every corner |
 | lead_cap_on_inn | the top-plate via stack of every lead capacitor on the inn spine, which shorts the capacitor | LVS of signoff/array.toml, 4 cap_cmim in the layout against 8 in the schematic |
-| swapped_exponent_bits | the two exponent bits decoded from the wrong pair of selects | logic_bench (added after that run) |
-| raised_clamp_floor | the floor resistor of the gain stages' lower clamp drawn three times too long | model_agreement (added after that run) |
+| swapped_exponent_bits | the two exponent bits decoded from the wrong pair of selects | logic_bench, 100 failed checks over the RTL and the gates |
+| raised_clamp_floor | the floor resistor of the gain stages' lower clamp drawn three times too long, which bends the lower part of the swing | model_agreement, 15.7 to 44.8 mV at every corner |
 
 ## 5 Building and checking
 
@@ -177,7 +185,8 @@ The table lists the make targets. Each one installs the Python packages it uses 
 | `make layout` | Draws the matched array and prints each divider's link resistance and the cell's area |
 | `make plot` | Draws doc/array_layout.png from the array's layout |
 | `make size` | Prints the sizes of every block from the gm/ID tables and the first-moment delays |
-| `make demo` | Runs the whole front end at typical on the 93 kHz record and prints each held sample and exponent |
+| `make demo` | Runs the whole front end at typical on seven samples of the exponent staircase (sweeps/demo.toml) and prints each held sample and exponent, in about 5 minutes on one core (296 s in a signoff sim run of commit 1d7c797 on this machine) |
+| `make datasheet` | Draws the datasheet's curves into doc/ from a signoff run (SIGNOFF_RUN, named by RUN) and writes its table of every row at every corner to build/corners.rst |
 | `make unit` | Runs the unit tests of the measurement scripts in post/, model/, tb/ and flow/ and of doc/results.py and doc/simtime.py |
 | `make test` | The check that CI runs: `make`, the unit tests, `signoff run signoff/kinrange.toml` and `signoff run signoff/array.toml`, then the open items |
 | `make crossed` | Runs the block benches at the six crossed corners of sweeps/crossed.toml, outside CI |
@@ -202,5 +211,5 @@ The repository holds the following.
 | post/ | Measurement scripts that turn bench records into figures |
 | tests/ | Unit tests of the measurement scripts, their cases, and the planted faults |
 | signoff/ | The locked limits, the configurations of the front end (kinrange.toml) and of the drawn array (array.toml), and the open items |
-| sweeps/ | The configurations of the crossed corners and of the offset terms, run outside CI |
-| doc/ | The design review, the log of design failures, the picture of the array's layout and the generators of the results and simulation-time tables |
+| sweeps/ | The configurations of the crossed corners, the offset terms and the demo run, run outside CI |
+| doc/ | The datasheet with its plots, the design review, the log of design failures, and the generators of the plots and of the results, corner and simulation-time tables |
