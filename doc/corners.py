@@ -33,6 +33,7 @@ def limits(config):
             if "max" in row:
                 bounds.append(f"at most {row['max']:g}")
             found[row["name"]] = {"limit": ", ".join(bounds), "unit": row.get("unit", ""),
+                                  "bounds": [row[key] for key in ("min", "max") if key in row],
                                   "stretch": row.get("stretch", False)}
     return found
 
@@ -53,7 +54,8 @@ def read_values(path):
         corner = record["where"].split(",")[0].split()[0]
         if corner not in CORNERS:
             raise TableError(f"{path}: unknown corner in '{record['where']}'")
-        entry = table.setdefault(record["row"], {"netlist": record["netlist"], "corners": {}})
+        entry = table.setdefault(record["row"], {"netlist": record["netlist"], "unit": record.get("unit", ""),
+                                                 "corners": {}})
         entry["corners"].setdefault(corner, []).append(record["value"])
     return table
 

@@ -425,12 +425,15 @@ Figures of the CI run of commit 1d7c797.
 
 The margins to the limits are smallest for the gain ratio (0.449 % of
 0.5 % at slow_hot), the noise (92.2 uV of 100 uV at fast_cold) and the
-offset (2.28 mV of 4 mV at slow_hot). The next figure shows every row
-against corner with its limit.
+offset (2.28 mV of 4 mV at slow_hot). The next figure shows every binding
+row against corner with its limit, both ends of the 3-sigma band for the
+mismatch rows.
 
 .. figure:: rows_by_corner.png
 
-   Figure of each row against corner (CI run of commit 1d7c797)
+   Figure of each binding row against corner (CI run of commit 1d7c797;
+   transistor rows on the extracted array with the other blocks on their
+   schematics, model_agreement from the model)
 
 6 Dynamic range
 ===============

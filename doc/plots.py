@@ -7,7 +7,6 @@
 # named on its command line.
 
 import argparse
-import csv
 import math
 import pathlib
 import sys
@@ -22,8 +21,9 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
 import bench  # noqa: E402
+import corners  # noqa: E402
 
-CORNERS = ["typ", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
+CORNERS = corners.CORNERS
 SIZE = (6.4, 4.0)
 DPI = 90
 
@@ -36,29 +36,24 @@ class PlotError(Exception):
 # Worst figure of each row against corner
 # ============================================================================
 
-def read_values(path):
-    """Numeric figures of spec/values.csv by row and corner, both ends of a 3-sigma band."""
-    try:
-        with open(path, newline="") as handle:
-            rows = list(csv.DictReader(handle))
-    except OSError as error:
-        raise PlotError(f"{path}: {error}")
-    if not rows or not {"row", "where", "value", "unit", "netlist"} <= set(rows[0]):
-        raise PlotError(f"{path}: not a values table of signoff")
+def numeric(table):
+    """Figures of corners.read_values as numbers, leaving out any that is not one."""
     figures = {}
-    for row in rows:
-        corner = row["where"].split(",")[0].split()[0]
-        try:
-            value = float(row["value"])
-        except ValueError:
-            continue
-        figures.setdefault(row["row"], {"unit": row["unit"], "netlist": row["netlist"], "corners": {}})
-        figures[row["row"]]["corners"].setdefault(corner, []).append(value)
+    for name, entry in table.items():
+        for corner, values in entry["corners"].items():
+            for value in values:
+                try:
+                    number = float(value)
+                except ValueError:
+                    continue
+                figure = figures.setdefault(name, {"unit": entry["unit"], "netlist": entry["netlist"], "corners": {}})
+                figure["corners"].setdefault(corner, []).append(number)
     return figures
 
 
 def plot_rows(figures, limits, run, out):
-    names = [name for name in figures if name in limits and len(figures[name]["corners"]) > 1]
+    names = [name for name in figures
+             if name in limits and not limits[name]["stretch"] and len(figures[name]["corners"]) > 1]
     if not names:
         raise PlotError("no row with figures at several corners")
     columns = 4
@@ -71,7 +66,7 @@ def plot_rows(figures, limits, run, out):
             values = [figures[name]["corners"][corner][min(end, len(figures[name]["corners"][corner]) - 1)]
                       for corner in corners]
             axis.plot(range(len(corners)), values, "o-", color="tab:blue")
-        for bound in limits[name]:
+        for bound in limits[name]["bounds"]:
             axis.axhline(bound, color="tab:red", linewidth=1)
         axis.set_xticks(range(len(corners)))
         axis.set_xticklabels([corner.replace("_", "\n") for corner in corners], fontsize=6)
@@ -82,18 +77,6 @@ def plot_rows(figures, limits, run, out):
     figure.suptitle(f"Figure of each row against corner, limit in red ({run})", fontsize=9)
     figure.tight_layout()
     figure.savefig(out, dpi=DPI)
-
-
-def read_limits(path):
-    import tomllib
-    with open(path, "rb") as handle:
-        table = tomllib.load(handle)
-    limits = {}
-    for row in table.get("spec", []):
-        if row.get("stretch"):
-            continue
-        limits[row["name"]] = [row[key] for key in ("min", "max") if key in row]
-    return limits
 
 
 # ============================================================================
@@ -187,15 +170,15 @@ def main():
     args.work.mkdir(parents=True, exist_ok=True)
 
     try:
-        plot_rows(read_values(spec / "values.csv"), read_limits(ROOT / "signoff" / "kinrange.limits.toml"),
-                  args.run, args.out / "rows_by_corner.png")
+        plot_rows(numeric(corners.read_values(spec / "values.csv")),
+                  corners.limits(ROOT / "signoff" / "kinrange.toml"), args.run, args.out / "rows_by_corner.png")
         parameters = spec / "model" / "typ" / "model_parameters.txt"
         if not parameters.exists():
             raise PlotError(f"{parameters}: missing")
         plot_recovery(spec / "model" / "typ" / "record.txt", parameters, args.run, args.out / "recovery.png")
         plot_transfer(args.work.resolve(), parameters, args.run, args.out / "transfer.png")
         plot_snr(args.work.resolve(), parameters, args.run, args.out / "snr.png")
-    except (PlotError, bench.ModelError) as error:
+    except (PlotError, bench.ModelError, corners.TableError) as error:
         sys.exit(f"plots: {error}")
 
 

@@ -36,6 +36,23 @@ module model_tb;
     // ========================================================================
     // One line per value: a name, a channel (or -1) and the value.
 
+    function automatic integer open_for_reading(input string path);
+        begin
+            open_for_reading = $fopen(path, "r");
+            if (open_for_reading == 0) begin
+                $display("model_tb: cannot open %0s", path);
+                $fatal(1);
+            end
+        end
+    endfunction
+
+    task automatic stop_on_line(input string path);
+        begin
+            $display("model_tb: unreadable line in %0s", path);
+            $fatal(1);
+        end
+    endtask
+
     task automatic load_parameters(input string path);
         integer file;
         integer channel;
@@ -43,17 +60,10 @@ module model_tb;
         string  name;
         real    value;
         begin
-            file = $fopen(path, "r");
-            if (file == 0) begin
-                $display("model_tb: cannot open %0s", path);
-                $fatal(1);
-            end
+            file = open_for_reading(path);
             while (!$feof(file)) begin
                 count = $fscanf(file, "%s %d %f\n", name, channel, value);
-                if (count != 3) begin
-                    $display("model_tb: unreadable line in %0s", path);
-                    $fatal(1);
-                end
+                if (count != 3) stop_on_line(path);
                 if      (name == "gain")       dut.gain[channel]      = value;
                 else if (name == "offset")     dut.offset[channel]    = value;
                 else if (name == "tau_ns")     dut.tau_ns[channel]    = value;
@@ -102,18 +112,11 @@ module model_tb;
         integer file;
         integer count;
         begin
-            file = $fopen(path, "r");
-            if (file == 0) begin
-                $display("model_tb: cannot open %0s", path);
-                $fatal(1);
-            end
+            file = open_for_reading(path);
             while (!$feof(file)) begin
                 count = $fscanf(file, "%f %f %f\n", table_time[table_size], table_vin[table_size],
                                 table_return[table_size]);
-                if (count != 3) begin
-                    $display("model_tb: unreadable line in %0s", path);
-                    $fatal(1);
-                end
+                if (count != 3) stop_on_line(path);
                 table_size = table_size + 1;
             end
             $fclose(file);
