@@ -159,7 +159,7 @@ The next table gives the time of each bench in that run, summed over its corners
 
 The timed runs took 312 CPU-minutes. The budget of 20 CPU-s per period and 4 iterations per accepted point is missed by about a factor of two, and signoff/pending lists it (sim-time). A profile of one period at typ puts 322 accepted and 98 rejected points in the 10 ns after the sampling edge, where the eight comparators regenerate, and about 600 points in the 30 ns after the rising edge, and 40 % of all attempted points are rejected, with or without the controller's cosimulation (doc/failures.rst, sections 5.15 and 5.16).
 
-The CI run of commit 1d7c797 on a clean clone with an empty HOME took 6348 s for `make test`, or 106 minutes, on eight cores, against the 45 minutes it may take and the 30 it aims at. Its spec check took 3628 s, and the four planted faults 2640 s, most of it the model fault, whose bench runs the core's record and four SNR records at each corner. The array's configuration took under a minute. After that run, the commit that adds doc/datasheet.rst and its plots changed only documents, the generators doc/plots.py, doc/corners.py and doc/simtime.py with their unit tests, and the texts of signoff/pending. The unit tests passed on it, and .ci/run was not run again.
+The CI run of commit 1d7c797 on a clean clone with an empty HOME took 6348 s for `make test`, or 106 minutes, on eight cores, against the 45 minutes it may take and the 30 it aims at. Its spec check took 3628 s, and the four planted faults 2640 s, most of it the model fault, whose bench runs the core's record and four SNR records at each corner. The array's configuration took under a minute. After that run, the commit that adds doc/datasheet.rst and its plots changed only documents, the generators doc/plots.py, doc/corners.py and doc/simtime.py with their unit tests, and the texts of signoff/pending. The commit after it reads the values table and the limits once for the datasheet's plot and table and opens the model testbench's files through one helper. On it the model testbench, compiled afresh, gave the same held values on a recorded input to 1e-9 V and still stops on a missing or unreadable parameter file, and the unit tests passed. .ci/run was not run again on either, since a whole run takes 106 minutes.
 
 ## 4 Sign-off
 
