@@ -817,3 +817,37 @@ The clocks carry the wider gates. phi1e drives about 230 fF, phi1e_n
 clkgen were widened to match. The gain-stage phase margin at fast_cold fell from 62.1
 to 60.8 deg.
 
+
+7 Model and its benches
+=======================
+
+7.1 vcm_return taken before the bottom plates opened
+----------------------------------------------------
+
+The first model bench on the circuit of commit c914014 read 1.24 mV
+between model and transistors at typ, with the model 0.7 to 1.2 mV high on
+every sample, the two fitting samples included. The fit took vcm_return
+at the clk edge, while the model samples it 0.94 ns later, as the bottom
+plates open and their charge pulls it down by about 0.9 mV through its
+1 Ohm source. The fit now takes vcm_return at that instant, and the same
+record read 0.58 mV.
+
+7.2 Comparator trip points read without a source capacitor
+----------------------------------------------------------
+
+The first trip deck drove each comparator from 1 kOhm alone, and cmp_hi
+never set its flag 10 mV above its threshold, while cmp_lo kept its first
+decision. The threshold filter of each comparator is sized to cancel the
+kickback of a gain-stage output loaded by Cs, so without that load the
+kick on the input outweighed the overdrive. Each input now sees 1 kOhm and
+a 1 pF cap_cmim, and the decisions change 4.5 mV above the high tap and
+3.5 mV below the low one at typ.
+
+7.3 Recovery waveform written from a control block
+--------------------------------------------------
+
+A control block with run and wrdata in the recovery deck, added to give
+the datasheet its recovery plot, made ngspice evaluate the deck's
+measurements a second time, where the parameter measures failed, and the
+row read nothing. The deck is unchanged, and the plot takes the gain-8
+output of the model bench's record leaving its upper rail.
