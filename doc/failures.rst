@@ -824,7 +824,7 @@ to 60.8 deg.
 7.1 vcm_return taken before the bottom plates opened
 ----------------------------------------------------
 
-The first model bench on the circuit of commit c914014 read 1.24 mV
+The first model bench on the circuit of commit 1c7ea4c read 1.24 mV
 between model and transistors at typ, with the model 0.7 to 1.2 mV high on
 every sample, the two fitting samples included. The fit took vcm_return
 at the clk edge, while the model samples it 0.94 ns later, as the bottom
