@@ -10,7 +10,10 @@
 * linear range, so the two differ only in the history before the clip, 74 ns
 * before the sample. The stage settles in 14 ns, so lag, gain error and
 * offset cancel in a - b, which leaves the error of recovery. Copies c and d
-* do the same from the lower rail.
+* do the same from the lower rail, but copy d's clip at 0.30 V of gain-8
+* output lies inside the lower clamp's floor of 0.32 V at slow_hot, so
+* c - d shares the clamp's tail and does not show the error against the
+* stage's linear response.
 
 .include core.spice
 .include references.spice

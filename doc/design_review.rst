@@ -79,7 +79,7 @@ specification fails, and medium where a margin or a run is lost.
        sample 14.7 mV wrong at typical.
      - high
      - A clamp on the second-stage gate keeps the dead time near 10 ns. The
-       project's own row recovery holds that sample to 2 mV.
+       project's own row recovery sets 2 mV on that sample.
      - Own row recovery; model agreement later.
    * - R7
      - A comparator near threshold resolving late could re-route the hold
@@ -279,6 +279,12 @@ that showed it.
        comparators have decided (doc/failures.rst, sections 6.4 and 6.8).
      - Own row sampling_lag (skew.lag_ns, at most 1 ns); rows
        held_peak, held_floor and function.
+   * - C9
+     - The recovery bench's lower reference is clipped at 0.30 V, inside
+       the clamp's 0.32 V floor at slow_hot, so it shares the clamp's tail.
+     - medium
+     - Open. Datasheet section 7 states the lower rail as failing.
+     - Open item recovery-lower.
 
 5 Cases of the revised plan
 ===========================

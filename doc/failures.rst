@@ -94,12 +94,23 @@ the lower rail, so the output sat at 0.07 V, 0.22 V below the linear
 range, and recovery read -3.30 mV at slow_hot. A stronger sink did not
 help. An NMOS follower MC from the output onto senseh, with a copy MR on a
 75 kOhm rppd floor, now holds the output at 0.25 to 0.29 V, and recovery
-reads within 0.93 mV at five corners. The cost is a load on the output at
-the bottom of its swing. At 0.3 V MC feeds about 10 uA into out, and the
-loop gain there falls from 58.8 to 48.8 dB at slow_hot. At the crossing of
-fast transistors with slow passives at 125 C and 3.0 V the floor rises to
+reads within 0.93 mV at five corners against a reference inside the clamp
+(section 1.8). The cost is a load on the output at the bottom of its
+swing. At 0.3 V MC feeds about 10 uA into out, and the loop gain there
+falls from 58.8 to 48.8 dB at slow_hot. At the crossing of fast
+transistors with slow passives at 125 C and 3.0 V the floor rises to
 0.324 V and the loop gain at 0.3 V falls to 19 dB. In-range samples end
 at vcm - 0.97 V, where the loop gain is normal from 0.35 V up.
+
+1.8 Lower recovery reference inside the clamp
+---------------------------------------------
+
+The recovery bench clips copy d at 0.30 V of gain-8 output, inside the
+lower clamp's floor of 0.32 V at slow_hot, so the reference carries the
+same clamp tail as copy c and c - d hides it. The row read 1.10 mV at slow_hot in the CI run of commit 1d7c797. Against the
+stage's linear response the first gain-8 sample after the lower rail is
+failing 2 mV at four corners. No bench of the project reads that response
+yet, so the case stays open as recovery-lower.
 
 2 Comparators
 =============
@@ -399,7 +410,8 @@ The first recovery bench compared the first in-range gain-8 sample at
 the sample, so the stage had long left its rail, and the 2.29 mV was the
 tracking lag changing with the output level. The reference is now the same
 sine clipped at +1.2 V of gain-8 output, inside the stage's linear range,
-so only the history before the clip differs, and both rails are run.
+so only the history before the clip differs, and both rails are run. The
+mirrored clip of the lower rail lies inside the clamp (section 1.8).
 
 5.5 Time step too small at a clock edge
 ---------------------------------------

@@ -74,6 +74,8 @@ Made by doc/results.py from the report of the CI run of commit 1d7c797 on a clea
 | reset_marks | 0 | at most 0 | 0 | samples | typ | met on the schematic |
 | sampling_lag | 0.78898 | at most 1 | 0.211 | ns | slow_hot | met on the schematic |
 
+The recovery figures compare against a lower reference inside the clamp, and from the lower rail the row is failing against the stage's linear response (doc/datasheet.rst, section 7).
+
 Against the CI run of commit 389d277 the sampling switches, their dummies and the later top-plate opening of section 6.8 of doc/failures.rst closed the row sampling_lag (0.79 ns at slow_hot against 5.42 ns), and the offset gained 0.14 mV of margin and the gain ratio 0.001 %. The noise figure rose from 88.3 to 92.2 uV at fast_cold, and the gain-stage phase margin fell from 62.1 to 60.6 deg, so against the figures of the CI run of commit 5faf3bf (87.6 uV) the noise lost 4.6 uV of margin. The stretch rows snr and offset_stretch are missed at some corners and gate nothing. At the end of the run's notes signoff reports that the operating points of noise, stab_gain and stab_sha converged only through ngspice's transient fallback. The extracted array holds one floating net for each resistor body, and the figures of those benches were still read.
 
 Over the 30 mismatch draws of that run the mean offset sits +0.06 to +0.08 mV from the nominal offset at every corner. The nominal figures come from the signoff sim runs of sweeps/offset_terms.toml on the same circuit with the schematic array, so the shift holds the kit's draws and the small difference of the two arrays together.
