@@ -512,16 +512,17 @@ stage leaves its clamp within a fraction of a nanosecond, and from the
 lower rail it enters the range with a tail below its linear response. The
 own row recovery compares the first in-range gain-8 sample on a 0 dBFS
 sine from either rail with the same stage on a copy of the sine clipped
-short of the rail, and reads at most 1.10 mV at slow_hot against 2 mV. It
-takes its lower reference from a copy clipped at 0.30 V, inside the lower
-clamp's floor at slow_hot, which shares the clamp's tail. Against the
-stage's linear response the first in-range gain-8 sample after the lower
-rail is failing the 2 mV row at slow_hot, typ, slow_cold and fast_hot, and
-after the upper rail it holds. The figure shows the gain-8 output of the
-model's fitting record leaving its upper rail on a 0.5 V/us input, against
-the linear stage that the model's parameters describe. The step near 6020
-ns is the top plate reconnecting the previous sample to the output as
-tracking starts, about 20 ns after the rising clk edge.
+short of the rail, and reads at most 1.10 mV at slow_hot against 2 mV in
+the CI run of commit 1d7c797, with the extracted array. It takes its lower
+reference from a copy clipped at 0.30 V, inside the lower clamp's floor at
+slow_hot, which shares the clamp's tail. Against the stage's linear
+response the first in-range gain-8 sample after the lower rail is failing
+the 2 mV row at slow_hot, typ, slow_cold and fast_hot, and after the upper
+rail it holds. The figure shows the gain-8 output of the model's fitting
+record leaving its upper rail on a 0.5 V/us input, against the linear
+stage that the model's parameters describe. The step near 6020 ns is the
+top plate reconnecting the previous sample to the output as tracking
+starts, about 20 ns after the rising clk edge.
 
 .. figure:: recovery.png
 

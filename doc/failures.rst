@@ -107,10 +107,11 @@ at vcm - 0.97 V, where the loop gain is normal from 0.35 V up.
 
 The recovery bench clips copy d at 0.30 V of gain-8 output, inside the
 lower clamp's floor of 0.32 V at slow_hot, so the reference carries the
-same clamp tail as copy c and c - d hides it. The row read 1.10 mV at slow_hot in the CI run of commit 1d7c797. Against the
-stage's linear response the first gain-8 sample after the lower rail is
-failing 2 mV at four corners. No bench of the project reads that response
-yet, so the case stays open as recovery-lower.
+same clamp tail as copy c and c - d hides it. The row read 1.10 mV at
+slow_hot in the CI run of commit 1d7c797. Against the stage's linear
+response the first gain-8 sample after the lower rail is failing 2 mV at
+four corners. No bench of the project reads that response yet, so the case
+stays open as recovery-lower.
 
 2 Comparators
 =============
