@@ -604,10 +604,13 @@ lead_cap_on_inn is caught by LVS.
 =============
 
 The budgets of the design plan that are not met stand on signoff/pending.
-A whole-circuit period costs 38 to 44 CPU-s against 20 and about 5 Newton
-iterations per accepted point against 4, and the CI run of commit 1d7c797
-took 106 minutes against 45. At reltol 1e-3 the full benches stop where a Newton
+A whole-circuit period costs 15.2 CPU-s at typ against 12 in a signoff sim
+run of commit 3d6c3fb alone on the idle machine, with about 5 Newton
+iterations per accepted point against 4, and in the CI run of commit
+606656f make test took 43 minutes and 219 CPU-minutes against 30 minutes
+and 200 CPU-minutes. At reltol 1e-3 the full benches stop where a Newton
 iterate carries a switch-gate overshoot into the floating sampling plates,
 so every run is signed off at 1e-4. The bottom-plate switch term of the
 offset reads up to -0.30 mV at fast_cold against 0.1 mV. doc/failures.rst
-records each attempt.
+records each attempt. From the lower rail the own row recovery is failing
+against the stage's linear response (section 7).

@@ -123,49 +123,49 @@ At ff_wcs_hot_low the floor of the gain stage's lower clamp rises to 0.324 V, so
 
 Every run is signed off at reltol 1e-4 with the KLU solver, and ngspice's other tolerances stay at their defaults (signoff/kinrange.toml). The reason is the circuit's robustness at 1e-3, not the held value's accuracy. In signoff sim runs of settle at typ on the circuit of commit 389d277, reltol 1e-3 held the two samples within 0.014 mV and 0.004 mV of a run at 1e-4, inside the 0.05 mV that the held value allows for the solver. On the circuit of commit 79fa63d a four-period frontend cut at 1e-3 ran through at all five corners at about 12 CPU-s a period, but sine93k stopped at fast_cold, slow_hot and typ and frontend at fast_cold, where a Newton iterate carried a switch-gate overshoot into the floating sampling plates (doc/failures.rst, section 5.16).
 
-The table gives the cost of the whole-circuit transients in the CI run of commit 1d7c797, made by doc/simtime.py from ngspice's rusage in each run's log, with about eight runs sharing eight cores.
+One signoff sim run of frontend at typ on commit 3d6c3fb, alone on the idle machine, took 320 CPU-s for 21 periods, or 15.2 CPU-s per period at 4.98 Newton iterations per accepted point, against 12 CPU-s per period.
+
+The table gives the cost of the whole-circuit transients in the CI run of commit 606656f on a clean clone, made by doc/simtime.py from ngspice's rusage in each run's log, with about eight runs sharing eight cores.
 
 | Bench | Corner | Periods | CPU-s | CPU-s per period | Iterations per accepted point |
 |---|---|---|---|---|---|
-| frontend | fast_cold | 21 | 915 | 43.6 | 5.01 |
-| frontend | fast_hot | 21 | 816 | 38.8 | 4.96 |
-| frontend | slow_cold | 21 | 903 | 43.0 | 4.99 |
-| frontend | slow_hot | 21 | 793 | 37.8 | 4.95 |
-| frontend | typ | 21 | 852 | 40.5 | 4.98 |
-| sine93k | fast_cold | 40 | 1659 | 41.5 | 5.10 |
-| sine93k | fast_hot | 40 | 1497 | 37.4 | 5.07 |
-| sine93k | slow_cold | 40 | 1675 | 41.9 | 5.09 |
-| sine93k | slow_hot | 40 | 1506 | 37.6 | 5.06 |
-| sine93k | typ | 40 | 1643 | 41.1 | 5.08 |
+| frontend | fast_cold | 21 | 353 | 16.8 | 5.01 |
+| frontend | fast_hot | 21 | 326 | 15.5 | 4.96 |
+| frontend | slow_cold | 21 | 346 | 16.5 | 4.99 |
+| frontend | slow_hot | 21 | 304 | 14.5 | 4.95 |
+| frontend | typ | 21 | 341 | 16.2 | 4.98 |
+| sine93k | fast_cold | 40 | 652 | 16.3 | 5.10 |
+| sine93k | fast_hot | 40 | 587 | 14.7 | 5.07 |
+| sine93k | slow_cold | 40 | 633 | 15.8 | 5.09 |
+| sine93k | slow_hot | 40 | 582 | 14.6 | 5.06 |
+| sine93k | typ | 40 | 614 | 15.3 | 5.08 |
 
 The next table gives the time of each bench in that run, summed over its corners and mismatch samples. The AC and noise benches print no rusage, and the command benches model, logic and flow run their own tools, so none of them is counted.
 
 | Bench | Runs | CPU-s | Longest run, s |
 |---|---|---|---|
 | flow | 1 | not timed | |
-| frontend | 5 | 4279 | 915 |
+| frontend | 5 | 1670 | 353 |
 | logic | 1 | not timed | |
 | model | 5 | not timed | |
 | noise | 5 | not timed | |
-| offset | 150 | 4244 | 40 |
+| offset | 150 | 1639 | 13 |
 | ratio | 150 | not timed | |
-| recovery | 5 | 543 | 125 |
-| reset | 5 | 805 | 173 |
-| settle | 5 | 652 | 142 |
-| sine93k | 5 | 7980 | 1675 |
+| recovery | 5 | 244 | 53 |
+| reset | 5 | 311 | 67 |
+| settle | 5 | 278 | 63 |
+| sine93k | 5 | 3067 | 652 |
 | skew | 5 | not timed | |
 | stab_gain | 5 | not timed | |
 | stab_sha | 5 | not timed | |
-| supply | 1 | 240 | 240 |
-| all timed | 353 | 18744 | |
+| supply | 1 | 99 | 99 |
+| all timed | 353 | 7308 | |
 
-The timed runs took 312 CPU-minutes. The budget of 20 CPU-s per period and 4 iterations per accepted point is missed by about a factor of two, and signoff/pending lists it (sim-time). A profile of one period at typ puts 322 accepted and 98 rejected points in the 10 ns after the sampling edge, where the eight comparators regenerate, and about 600 points in the 30 ns after the rising edge, and 40 % of all attempted points are rejected, with or without the controller's cosimulation (doc/failures.rst, sections 5.15 and 5.16).
-
-The CI run of commit 1d7c797 on a clean clone with an empty HOME took 6348 s for `make test`, or 106 minutes, on eight cores, against the 45 minutes it may take and the 30 it aims at. Its spec check took 3628 s, and the four planted faults 2640 s, most of it the model fault, whose bench runs the core's record and four SNR records at each corner. The array's configuration took under a minute. After that run, the commit that adds doc/datasheet.rst and its plots changed only documents, the generators doc/plots.py, doc/corners.py and doc/simtime.py with their unit tests, and the texts of signoff/pending. The commit after it reads the values table and the limits once for the datasheet's plot and table and opens the model testbench's files through one helper. On it the model testbench, compiled afresh, gave the same held values on a recorded input to 1e-9 V and still stops on a missing or unreadable parameter file, and the unit tests passed. .ci/run was not run again on either, since a whole run takes 106 minutes.
+In that run `make test` took 2557 s of wall time, or 42.6 minutes, and 13167 CPU-s, or 219 CPU-minutes, as .ci/run reports them for every process that make test waited for. That is within the 45-minute ceiling but over the 30 minutes CI aims at and the 200 CPU-minutes it may take. The spec check took 1447 s and the four planted faults 1078 s. The model fault's bench runs the core's record and four SNR records at each corner. The array's configuration took under a minute. The budgets of 12 CPU-s per period and 4 iterations per accepted point are missed, and signoff/pending lists them (sim-time). A profile of one period at typ puts 322 accepted and 98 rejected points in the 10 ns after the sampling edge, where the eight comparators regenerate, and about 600 points in the 30 ns after the rising edge, and 40 % of all attempted points are rejected, with or without the controller's cosimulation (doc/failures.rst, sections 5.15 and 5.16).
 
 ## 4 Sign-off
 
-kinrange needs the `signoff` command, which judges what the project builds: it runs the benches at every corner and mismatch sample, holds each figure to the locked limits in signoff/kinrange.limits.toml, and plants the faults listed in the configurations. Only SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending with its reason. In the CI run of commit 1d7c797 both the front end and the array ended SIGNOFF PASS. signoff/pending still lists the budgets of the design plan that are not met (simulation time, robustness at reltol 1e-3 and one offset term), which are the project's own items and gate no check.
+kinrange needs the `signoff` command, which judges what the project builds: it runs the benches at every corner and mismatch sample, holds each figure to the locked limits in signoff/kinrange.limits.toml, and plants the faults listed in the configurations. Only SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending with its reason. In the CI run of commit 606656f both the front end and the array ended SIGNOFF PASS. signoff/pending still lists the budgets of the design plan that are not met (simulation time, robustness at reltol 1e-3 and one offset term) and the own row recovery-lower, which are the project's own items and gate no check.
 
 The table gives the planted faults and what caught them in that run.
 
